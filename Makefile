@@ -1,0 +1,46 @@
+# Bampipe: build what the benches need, run the main job, run the tests.
+
+SHELL := /bin/bash
+BUILD := build
+RTL := rtl/bampipe_ctrl.sv
+COSIM := $(BUILD)/cosim/bampipe_ctrl_cosim.vvp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all lint synth-check cosim chain sine pytest test clean
+
+all: lint synth-check cosim
+
+lint:
+	verilator --lint-only -Wall $(RTL)
+
+# a quick proof that the control maps to gates; the routed flow is separate
+synth-check: | $(BUILD)/rtl
+	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang $(RTL); synth -top bampipe_ctrl; check -assert"
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/bampipe_ctrl_cosim.sv $(RTL) | $(BUILD)/cosim
+	iverilog -g2012 -Wall -o $@ rtl/bampipe_ctrl_cosim.sv $(RTL)
+
+$(BUILD)/cosim $(BUILD)/rtl:
+	mkdir -p $@
+
+# the main job: the whole converter at typical, its codes and figures
+chain: all
+	signoff sim signoff/bampipe.toml chain --corner tt
+	grep -h "^CODE\|^WEIGHT" $(BUILD)/signoff/bampipe.sim.chain/spec/chain/tt/chain.log
+
+sine: all
+	signoff sim signoff/bampipe.toml sine --corner tt
+
+pytest:
+	python3 -m pytest -q tests
+
+test: all pytest
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,118 @@
+cmp2 decision time at both ends of its common mode, clock gate, reset levels and energy
+.param vid=1m tclk=6.25n
+vdd vdd 0 {vdd}
+vstim vstim 0 {vdd}
+
+* INPUT
+* 200 ohm per side into the top-plate capacitance of cdac2 (plain 0.5 pF
+* capacitors); common mode 1.1 V in cycles 2-3, 1.6 V in cycles 4-5
+vic vicsrc 0 pwl(0 1.1 23n 1.1 23.1n 1.6)
+bpos inpsrc 0 v=v(vicsrc)+0.5*v(vidsrc)
+bneg innsrc 0 v=v(vicsrc)-0.5*v(vidsrc)
+vid vidsrc 0 pwl(0 {vid} 17n {vid} 17.1n {-vid} 23n {-vid} 23.1n {vid} 29n {vid} 29.1n {-vid}) ac 1
+rinp inpsrc inp 200
+rinn innsrc inn 200
+ctopp inp 0 0.5p
+ctopn inn 0 0.5p
+
+* CLOCK AND ENABLE
+* clk_bit for eight cycles, then stopped low as in power-down
+* en rises 1 ns after the edge of cycle 1 and falls 1 ns after that of cycle 5
+vclk clksrc 0 pulse(0 {vdd} 0.5n 100p 100p {tclk/2-100p} {tclk} 8)
+xbclk clksrc 0 0 vstim vstim clk sky130_fd_sc_hd__buf_2
+ven ensrc 0 pwl(0 0 7.75n 0 7.85n {vdd} 32.75n {vdd} 32.85n 0)
+xben ensrc 0 0 vstim vstim en sky130_fd_sc_hd__buf_2
+
+* DEVICE UNDER TEST
+* zero-volt sources read the input current for the input capacitance
+vsensep inp inpd 0
+vsensen inn innd 0
+xdut inpd innd clk en outp outn vdd 0 cmp2
+
+* LOAD
+* dp/dn of seven cdac_bit drivers: one NAND input each, plus 80 um of wire
+xlp1 outp vstim 0 0 vstim vstim lp1 sky130_fd_sc_hd__nand2_1
+xlp2 outp vstim 0 0 vstim vstim lp2 sky130_fd_sc_hd__nand2_1
+xlp3 outp vstim 0 0 vstim vstim lp3 sky130_fd_sc_hd__nand2_1
+xlp4 outp vstim 0 0 vstim vstim lp4 sky130_fd_sc_hd__nand2_1
+xlp5 outp vstim 0 0 vstim vstim lp5 sky130_fd_sc_hd__nand2_1
+xlp6 outp vstim 0 0 vstim vstim lp6 sky130_fd_sc_hd__nand2_1
+xlp7 outp vstim 0 0 vstim vstim lp7 sky130_fd_sc_hd__nand2_1
+xln1 outn vstim 0 0 vstim vstim ln1 sky130_fd_sc_hd__nand2_1
+xln2 outn vstim 0 0 vstim vstim ln2 sky130_fd_sc_hd__nand2_1
+xln3 outn vstim 0 0 vstim vstim ln3 sky130_fd_sc_hd__nand2_1
+xln4 outn vstim 0 0 vstim vstim ln4 sky130_fd_sc_hd__nand2_1
+xln5 outn vstim 0 0 vstim vstim ln5 sky130_fd_sc_hd__nand2_1
+xln6 outn vstim 0 0 vstim vstim ln6 sky130_fd_sc_hd__nand2_1
+xln7 outn vstim 0 0 vstim vstim ln7 sky130_fd_sc_hd__nand2_1
+cw_outp outp 0 8f
+cw_outn outn 0 8f
+
+.save v(clk) v(en) v(outp) v(outn) v(xdut.ck) i(vdd) v(vdd) v(inp) i(vsensep)
+.tran 5p 60n
+
+.control
+run
+let vh = v(vdd)[0]/2
+let t0 = 0.5n
+let tc = 6.25n
+* decision time: +1 mV and -1 mV at 1.1 V (cycles 2, 3), at 1.6 V (cycles 4, 5)
+let ta = t0 + 2*tc
+let tb = t0 + 4*tc
+let t3 = t0 + 3*tc
+let t5 = t0 + 5*tc
+meas tran tdec_lp trig v(clk) val=$&vh rise=1 td=$&ta targ v(outp) val=$&vh rise=1 td=$&ta
+meas tran tdec_ln trig v(clk) val=$&vh rise=1 td=$&t3 targ v(outn) val=$&vh rise=1 td=$&t3
+meas tran tdec_hp trig v(clk) val=$&vh rise=1 td=$&tb targ v(outp) val=$&vh rise=1 td=$&tb
+meas tran tdec_hn trig v(clk) val=$&vh rise=1 td=$&t5 targ v(outn) val=$&vh rise=1 td=$&t5
+let tdec_ns = 1e9*max(max(tdec_lp, tdec_ln), max(tdec_hp, tdec_hn))
+print tdec_ns
+* return to zero: clk falling to the winning output at 50%, cycle 2
+meas tran trz trig v(clk) val=$&vh fall=1 td=$&ta targ v(outp) val=$&vh fall=1 td=$&ta
+let trz_ns = 1e9*trz
+print trz_ns
+* the losing output stays low in each decision cycle
+let g2 = t0 + 6*tc
+meas tran wrong_a max v(outn) from=$&ta to=$&t3
+meas tran wrong_b max v(outp) from=$&t3 to=$&tb
+meas tran wrong_c max v(outn) from=$&tb to=$&t5
+meas tran wrong_d max v(outp) from=$&t5 to=$&g2
+let wrong_side_v = max(max(wrong_a, wrong_b), max(wrong_c, wrong_d))
+print wrong_side_v
+* both outputs low in reset: low halves of cycles 3 and 4 (after outn, outp won)
+* from 1 ns after the fall
+let r1 = t0 + 3.5*tc + 1n
+let r2 = t0 + 4*tc
+let r3 = t0 + 4.5*tc + 1n
+let r4 = t0 + 5*tc
+meas tran rst_a max v(outn) from=$&r1 to=$&r2
+meas tran rst_b max v(outp) from=$&r3 to=$&r4
+let reset_out_v = max(rst_a, rst_b)
+print reset_out_v
+* clock gate: cycles 0-1 and 6-7 with en low give no internal clock
+let g1 = t0 + 2*tc
+let g3 = t0 + 8*tc
+meas tran gate_a max v(xdut.ck) from=0 to=$&g1
+meas tran gate_b max v(xdut.ck) from=$&g2 to=$&g3
+meas tran gate_oa max v(outp) from=$&g2 to=$&g3
+meas tran gate_ob max v(outn) from=$&g2 to=$&g3
+let gated_clock_v = max(gate_a, gate_b)
+let gated_out_v = max(gate_oa, gate_ob)
+print gated_clock_v gated_out_v
+* energy: decision cycles 2-5, idle cycles 6-7 with en low, power-down with clk stopped
+meas tran q_dec integ i(vdd) from=$&ta to=$&g2
+meas tran q_idle integ i(vdd) from=$&g2 to=$&g3
+let p1 = t0 + 8*tc + 2n
+meas tran i_pd avg i(vdd) from=$&p1 to=60n
+let e_decision_fj = -1e15*q_dec*v(vdd)[0]/4
+let e_idle_fj = -1e15*q_idle*v(vdd)[0]/2
+let i_pd_na = -1e9*i_pd
+* seven decisions and nine idle cycles a conversion at 10 MS/s
+let p_conv_uw = 1e-9*(7*e_decision_fj + 9*e_idle_fj)*1e7
+print e_decision_fj e_idle_fj p_conv_uw i_pd_na
+* input capacitance a side in reset, at 1.1 V common mode
+ac lin 1 10meg 10meg
+let cin_ff = 1e15*abs(imag(i(vsensep)))/(2*pi*10e6*abs(v(inp)))
+print cin_ff
+.endc
+.end

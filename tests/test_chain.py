@@ -1,0 +1,102 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import chain  # noqa: E402
+
+
+def code_time(period):
+    return chain.period_start(period + 1) + chain.CODE_AFTER_C0_NS
+
+
+def test_sample_period_inverts_code_time():
+    for period in (0, 12, 39, 46):
+        assert chain.sample_period(code_time(period)) == period
+
+
+def test_ramp_figures_known_line():
+    ramp = [10 + 140 * index for index in range(8)]
+    inl, span = chain.ramp_figures(ramp)
+    assert inl == pytest.approx(0.0)
+    assert span == pytest.approx(100.0 * 980 / chain.IDEAL_RAMP_SPAN)
+
+
+def test_ramp_figures_bow_and_order():
+    ramp = [0, 143, 286, 432, 572, 715, 858, 1001]
+    inl, _ = chain.ramp_figures(ramp)
+    assert inl == pytest.approx(3.0)
+    # a reversed ramp has the same bow and a negative span, so a swapped sign is seen
+    inl_reversed, span_reversed = chain.ramp_figures(ramp[::-1])
+    assert inl_reversed == pytest.approx(3.0)
+    assert span_reversed < 0
+
+
+def test_ramp_span_catches_factor_of_two():
+    full = [round(512 + chain.ramp_level(index) / chain.LSB_VOLTS) for index in range(8)]
+    half = [round(512 + chain.ramp_level(index) / chain.LSB_VOLTS / 2) for index in range(8)]
+    assert chain.ramp_figures(full)[1] == pytest.approx(100.0, abs=0.2)
+    assert chain.ramp_figures(half)[1] == pytest.approx(50.0, abs=0.2)
+
+
+def dc_codes(values, first_period):
+    return [(code_time(first_period + index), value, 0) for index, value in enumerate(values)]
+
+
+def test_first_valid_counts_from_release():
+    release_ns = 1300.0
+    values = [0] * 3 + [600, 650, 648, 650, 651] + [650] * 20
+    codes = dc_codes(values, 12)
+    wake, settled = chain.first_valid(codes, release_ns, 12 + len(values) - 1)
+    assert settled == 650
+    # the code of period 12 + 4 is the first within 2 LSB for good
+    expected = math.ceil((code_time(16) - release_ns) / chain.PERIOD_NS)
+    assert wake == expected
+
+
+def test_first_valid_late_outlier_moves_the_answer():
+    values = [650] * 10 + [640] + [650] * 15
+    codes = dc_codes(values, 12)
+    wake, _ = chain.first_valid(codes, 1300.0, 12 + len(values) - 1)
+    assert wake == math.ceil((code_time(12 + 11) - 1300.0) / chain.PERIOD_NS)
+
+
+def test_first_valid_needs_late_codes():
+    codes = dc_codes([650] * 10, 12)
+    with pytest.raises(chain.BenchError):
+        chain.first_valid(codes, 1300.0, 21)
+
+
+def test_ramp_codes_missing_period_fails():
+    codes = [(code_time(chain.RAMP_FIRST_PERIOD + index), 100 * index, 0) for index in range(7)]
+    with pytest.raises(chain.BenchError):
+        chain.ramp_codes(codes)
+
+
+def test_parse_records_and_garbled_line():
+    text = ("CODE 2328.175 582 0\nWEIGHT 2000.0 64.250 0\nXBITS 900.0 3\nREADING 1500.0 15 2 97\n"
+            "idd_pd = -1.5e-06 from= 8e-07\n")
+    codes, weights, unknown, readings, measures = chain.parse_records(text)
+    assert readings == [(15, 2, 97)]
+    assert codes == [(2328.175, 582, 0)]
+    assert weights == [(2000.0, 64.25, 0)]
+    assert chain.unknown_bits(unknown, (800.0, 1300.0)) == 3
+    assert chain.unknown_bits(unknown, (1000.0, 1300.0)) == 0
+    assert measures["idd_pd"] == pytest.approx(-1.5e-6)
+    with pytest.raises(chain.BenchError):
+        chain.parse_records("CODE 12.0\n")
+    with pytest.raises(ValueError):
+        chain.parse_records("CODE 12.0 abc 0\n")
+
+
+def test_supply_figures_signs_and_missing():
+    measures = {"idd_pd": -2e-6, "irefp_pd": -1e-7, "icm_pd": 5e-8, "irefn_pd": 1e-7,
+                "idd_run": -300e-6, "irefp_run": -10e-6, "icm_run": 0.0, "irefn_run": 10e-6}
+    power, pd = chain.supply_figures(measures, 1.8)
+    assert pd == pytest.approx(2.25)
+    assert power == pytest.approx(540 + 13.5 - 4.5)
+    del measures["icm_run"]
+    with pytest.raises(chain.BenchError):
+        chain.supply_figures(measures, 1.8)
