@@ -6,9 +6,13 @@ RTL := rtl/bampipe_ctrl.sv
 COSIM := $(BUILD)/cosim/bampipe_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lint synth-check cosim chain sine pytest test clean
+.PHONY: all deps lint synth-check cosim chain sine pytest test clean
 
-all: lint synth-check cosim
+all: deps lint synth-check cosim
+
+# Python packages the benches and tests import
+deps:
+	@python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install --quiet --no-input numpy pytest
 
 lint:
 	verilator --lint-only -Wall $(RTL)

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Whole-converter bench: the core on transistors with the control logic in d_cosim.
-
-Runs reset, two conversions, 1 us of power-down with the clocks running, release, wake-up with a DC
-input, then an 8-point ramp over +-0.78 V, and prints the chain figures.
-"""
 import math
 import os
 import re
@@ -159,7 +154,7 @@ vinn_src inn_src 0 pwl({inn})
 vrstn_src rstn_src 0 pwl(0 0 {RESET_END_NS}n 0 {RESET_END_NS + 0.1}n {vdd})
 vpd_src pd_src 0 pwl(0 0 {PD_RISE_NS}n 0 {PD_RISE_NS + 0.1}n {vdd} {PD_FALL_NS}n {vdd} {PD_FALL_NS + 0.1}n 0)
 .save i(vdd) i(vrefp_src) i(vcm_src) i(vrefn_src)
-.options klu
+.options klu trtol=1
 .tran 0.5n {end:.1f}n
 .control
 run

@@ -48,7 +48,42 @@ xln7 outn vstim 0 0 vstim vstim ln7 sky130_fd_sc_hd__nand2_1
 cw_outp outp 0 8f
 cw_outn outn 0 8f
 
-.save v(clk) v(en) v(outp) v(outn) v(xdut.ck) i(vdd) v(vdd) v(inp) i(vsensep)
+* MEMORY
+* two more comparators on their own supply, off in the first run: a decision of
+* +30 mV (the first) or -30 mV (the second) in cycle 0, then the input of cycle 1
+* searched for the threshold (added in both cycles); 1.17 V common mode; load of
+* seven NAND inputs and 80 um of wire as a plain capacitor
+.param memory_on=0
+vddm vddm 0 {vdd}
+vmen mensrc 0 {memory_on*vdd}
+xbmen mensrc 0 0 vstim vstim men sky130_fd_sc_hd__buf_2
+xbmclk clksrc 0 0 vstim vstim mclk sky130_fd_sc_hd__buf_2
+vmcm mcmsrc 0 1.17
+rmcm mcmsrc mcm 10
+vmprevious mpprevious mpnext pwl(0 30m 4.1n 30m 4.2n 0)
+vmpnext mpnext 0 0
+empp mppsrc mcm mpprevious 0 0.5
+empn mpnsrc mcm mpprevious 0 -0.5
+rmpp mppsrc mpp 200
+rmpn mpnsrc mpn 200
+cmpp mpp 0 0.5p
+cmpn mpn 0 0.5p
+xmemory_positive mpp mpn mclk men mpoutp mpoutn vddm 0 cmp2
+cmpoutp mpoutp 0 25f
+cmpoutn mpoutn 0 25f
+vmnprevious mnprevious mnnext pwl(0 -30m 4.1n -30m 4.2n 0)
+vmnnext mnnext 0 0
+emnp mnpsrc mcm mnprevious 0 0.5
+emnn mnnsrc mcm mnprevious 0 -0.5
+rmnp mnpsrc mnp 200
+rmnn mnnsrc mnn 200
+cmnp mnp 0 0.5p
+cmnn mnn 0 0.5p
+xmemory_negative mnp mnn mclk men mnoutp mnoutn vddm 0 cmp2
+cmnoutp mnoutp 0 25f
+cmnoutn mnoutn 0 25f
+
+.save v(clk) v(en) v(outp) v(outn) v(xdut.ck) i(vdd) v(vdd) v(inp) i(vsensep) v(mpoutp) v(mnoutp)
 .tran 5p 60n
 
 .control
@@ -114,5 +149,38 @@ print e_decision_fj e_idle_fj p_conv_uw i_pd_na
 ac lin 1 10meg 10meg
 let cin_ff = 1e15*abs(imag(i(vsensep)))/(2*pi*10e6*abs(v(inp)))
 print cin_ff
+* memory of the previous decision: the threshold after a +30 mV decision less
+* the threshold after a -30 mV one, both by bisection over +-5 mV to 40 uV
+alterparam memory_on = 1
+reset
+setplot const
+let plo = -5m
+let phi = 5m
+let nlo = -5m
+let nhi = 5m
+let k = 0
+while k < 8
+  let pmid = (plo + phi)/2
+  let nmid = (nlo + nhi)/2
+  alter vmpnext dc = $&pmid
+  alter vmnnext dc = $&nmid
+  tran 10p 9.6n
+  meas tran mpp find v(mpoutp) at=9.5n
+  meas tran mnp find v(mnoutp) at=9.5n
+  if mpp > v(vdd)[0]/2
+    let phi = pmid
+  else
+    let plo = pmid
+  end
+  if mnp > v(vdd)[0]/2
+    let nhi = nmid
+  else
+    let nlo = nmid
+  end
+  destroy all
+  let k = k + 1
+end
+let memory_mv = 1e3*(plo + phi - nlo - nhi)/2
+print memory_mv
 .endc
 .end

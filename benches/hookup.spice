@@ -1,5 +1,4 @@
-* Shared bench hookup of the Bampipe core: supplies, references, clocks, the control logic in d_cosim.
-* The including deck defines the sources inp_src and inn_src, the parameter tco and the .tran.
+* The including deck defines inp_src, inn_src, rstn_src, pd_src, the parameter tco and the .tran.
 
 * SUPPLIES
 * The macro has its own vdd; stimulus and logic stand-in buffers use vdds so that they are not counted.

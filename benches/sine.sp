@@ -11,7 +11,7 @@ vrstn_src rstn_src 0 pwl(0 0 40n 0 40.1n {vdd})
 vpd_src pd_src 0 0
 
 .save i(vdd)
-.options klu
+.options klu trtol=1
 .tran 0.5n 4930n
 .control
 run

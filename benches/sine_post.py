@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""SNDR of the sine bench from the codes in its run log."""
 import os
 import sys
 from pathlib import Path

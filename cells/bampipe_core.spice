@@ -1,6 +1,3 @@
-* Bampipe analog core: sampler, two CDAC stages, comparators, residue amplifier and the analog clock gate.
-* The control logic connects at the ptr*, en*, rst*, frc1, cal, bs_en, da_en, amp, smp2, dth_* and q* nets.
-
 .subckt bampipe_core vdd vss vrefp vcm vrefn inp inn clk_bit clk_samp
 + clk_en bs_en cal rst1 frc1 en1 ptr1_4 ptr1_3 ptr1_2 ptr1_1 ptr1_0
 + da_en amp smp2 rst2 en2 ptr2_6 ptr2_5 ptr2_4 ptr2_3 ptr2_2 ptr2_1 ptr2_0 dth_1 dth_0

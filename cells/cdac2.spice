@@ -114,9 +114,15 @@ xcp2_1 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp1_0 t2p b1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcpu t2p vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; fixed unit
 xcps t2p vcm sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25  ; span, about 74 units
-xcpd1 t2p dmp sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; half unit as two in series
-xcpd2 dmp dap sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xmpdl dmp vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; junction keeps the middle from floating
+* half unit as two in series; the lower one is 10% larger to make up for the
+* middle node's parasitic (switch junction and wire, about 0.7 fF)
+xcpd1 t2p dmp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcpd2 dmp dap sky130_fd_pr__cap_mim_m3_1 w=2 l=2.2
+* The middle node is reset to vrefn while smp2 is closed. A switch to vcm is too
+* weak at slow (0.72 V of gate drive, still settling when smp2 opens); from
+* 0.45 V it has 1.17 V. Open, the node stays within about 0.1-0.8 V, so the
+* junction never conducts and the gate sits at or below both ends.
+xmpdr dmp smp2 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; middle reset
 * N ARRAY
 xcn6_0 t2n b6n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn6_1 t2n b6n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -184,8 +190,8 @@ xcn1_0 t2n b1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcnu t2n vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; fixed unit
 xcns t2n vcm sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25  ; span, about 74 units
 xcnd1 t2n dmn sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; half unit as two in series
-xcnd2 dmn dbn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xmndl dmn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; junction keeps the middle from floating
+xcnd2 dmn dbn sky130_fd_pr__cap_mim_m3_1 w=2 l=2.2
+xmndr dmn smp2 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; middle reset
 
 * WIRE LOADS
 cw_outp outp vss 5f  ; 50 um

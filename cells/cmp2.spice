@@ -49,14 +49,21 @@ xmrxb xb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * NOR of the latch node and the inverted internal clock: both outputs fall two gate
 * delays after clk, without waiting for the latch precharge. Skewed low, so that the
 * losing side's dip while both latch nodes fall stays well below the driver latches.
+* The latch-driven PMOS sits on the vdd side and the two middle nodes are shorted
+* while the clock is low, so both start each decision at one level. With the clocked
+* PMOS on top, the middle node kept the last decision through reset and its recharge
+* kicked the last winner's latch node as the next decision began: about 0.5 mV of
+* input-referred memory at slow. A reset to vdd in place of the short leaves a single
+* off device in the power-down stack: twice the leakage at fast.
 xmoutpn outp la vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; skewed NOR
 xmoutpr outp ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; return to zero
-xmoutpc outpx ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series: 20 fF in 0.15 ns
-xmoutpp outp la outpx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoutpp outpx la vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series: 20 fF in 0.15 ns
+xmoutpc outp ckb outpx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoutmid outpx ck outnx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; middle nodes shorted in reset
 xmoutnn outn lb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmoutnr outn ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoutnc outnx ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmoutnp outn lb outnx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoutnp outnx lb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoutnc outn ckb outnx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
 cw_inp inp vss 3f ; 30 um
@@ -79,6 +86,6 @@ cw_xa xa vss 1.5f ; 15 um
 cw_xb xb vss 1.5f ; 15 um
 cw_la la vss 2f ; 20 um
 cw_lb lb vss 2f ; 20 um
-cw_outpx outpx vss 0.2f ; 2 um
-cw_outnx outnx vss 0.2f ; 2 um
+cw_outpx outpx vss 0.5f ; 5 um, across to the other stack
+cw_outnx outnx vss 0.5f ; 5 um
 .ends cmp2

@@ -36,8 +36,10 @@ module bampipe_ctrl_cosim (
   // RECORDS FOR THE BENCH SCRIPTS
   // Codes are taken on the falling clk_bit edge, half a cycle after dvalid rises.
   always @(negedge to_logic[15])
-    if (word[1] === 1'b1)
+    if (word[1] === 1'b1) begin
       $display("CODE %0.3f %0d %0d", $realtime, word[11:2], word[0]);
+      $fflush;
+    end
 
   always @(posedge ctrl.code2_new)
     if (ctrl.stage2_kind == ctrl.FORCE)
@@ -47,7 +49,9 @@ module bampipe_ctrl_cosim (
     $display("WEIGHT %0.3f %0.3f %0d", $realtime, ctrl.weight8 / 8.0, ctrl.calerr);
 
   // unknown bits on both sides of the bridges, counted at every clk_samp edge
-  always @(to_logic[14])
+  always @(to_logic[14]) begin
     $display("XBITS %0.3f %0d", $realtime, $countbits({to_logic, to_analog, word}, 1'bx, 1'bz));
+    $fflush;
+  end
 
 endmodule
