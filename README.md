@@ -24,7 +24,44 @@ bampipe_ctrl (SystemVerilog): pointers, enables, amp, smp2, dither, wake-up weig
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet). RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads: no block is drawn yet. The figures come from `signoff sim` runs of the
+benches on the cells of commit 5631710, at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and fast
+(ff, 1.98 V, 105 C).
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| wake-up, conversions to the first valid code | <= 16 | 14 | 14 | 14 | chain |
+| frame, 8-point ramp from the end-point line | <= 2 LSB | 0.57 | 0.57 | 1.57 | chain |
+| function, ramp span against ideal | 80 to 120 % | 94.95 | 94.15 | 95.75 | chain |
+| function at typical, SNDR of a -1 dBFS 4.6875 MHz sine, 32 samples, noise-free | >= 55 dB | 58.26 | | | sine |
+| residue gain, deviation from typical | +-25 % | 0.0 | -9.2 | +3.2 | resamp |
+| residue nonlinearity, % of stage-2 full scale | <= 1 % | 0.58 | 0.80 | 0.22 | resamp |
+| stage-1 comparator offset, mean +-3 sigma of 30 samples | +-8 mV | -6.51 to 6.71 | | | cmpofs |
+| power at 10 MS/s, transistors only | <= 1000 uW | 255 | (197) | (370) | chain |
+| power-down current, clocks running, transistors only | <= 5 uA | 0.57 | (0.11) | 13.3 (stretch <= 40) | chain |
+| SNDR and DNL on the model, model agreement | | open | open | open | model (not built) |
+
+Figures in parentheses are printed but not judged at that corner. The chain's slow run delays every
+logic output by 2.7 ns plus a kit buffer, the logic's clock-to-output budget. The wake-up weight W read
+60.25 stage-2 codes at tt, 51.75 at slow and 65.25 at fast, with calerr low, and no logic bit was
+unknown in the power-down window at any corner.
+
+Block figures from the same commit:
+
+| block | figure | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| bootsw | settling error at 25 ns through 200 ohm | 0.0006 LSB | 0.0011 LSB | 0.0065 LSB | bootsw |
+| bootsw | THD of 32 held samples, -1 dBFS, 4.6875 MHz (estimate) | -76.4 dB | -86.1 dB | -73.1 dB | bootsw |
+| cdac1 | alpha = Ctot1/(Ctot1+Cp1) | 0.919 | 0.929 | 0.908 | cdac1 |
+| cdac1 | vcm switch resistance | 516 ohm | 603 ohm | 480 ohm | cdac1 |
+| cdac1 | 8-unit step / last step error after 2.5 ns | 0.17 / 0.042 LSB | 1.47 / 0.086 LSB | 0.010 / 0.039 LSB | cdac1 |
+| cmp1 | decision time, 1 mV | 0.84 ns | 1.27 ns | 0.65 ns | cmp1 |
+| cmp2 | decision time, 1 mV, worst of 1.1 and 1.6 V common mode | 1.14 ns | 1.57 ns | 0.93 ns | cmp2 |
+| cmp1 + cmp2 | power at 10 MS/s | 57.4 uW | 44.6 uW | 78.0 uW | cmp1, cmp2 |
+| resamp | gain, amplify time | 8.05, 5.8 ns | 7.32, 6.5 ns | 8.31, 5.8 ns | resamp |
+| cdac2 | stage-2 code q | 6.67 mV | 6.91 mV | 6.37 mV | cdac2 |
+| cdac2 | dither steps 1, 2, 3 | 0.251, 0.502, 0.753 | 0.254, 0.508, 0.762 | 0.250, 0.499, 0.749 | cdac2 |
+
 
 Rows not met yet, and parts not built yet (the model, the logic's bench and flow, the layout), are listed
 in signoff/pending. The routed logic's share of power is not counted yet.
