@@ -184,7 +184,8 @@ meas tran b0 find v(q2_0) at=125.75n
 let d2 = 64*(b6 gt vh) + 32*(b5 gt vh) + 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
 let d2_input_codes = vs0/q
 let d2_expected = 64 + floor(d2_input_codes)
-print d2 d2_expected d2_input_codes
+let d2_error = d2 - d2_expected
+print d2 d2_expected d2_error d2_input_codes
 * weights: the top-plate travel of conversion 0 against its own bit decisions
 let wsum = 32*(2*(b6 gt vh)-1) + 16*(2*(b5 gt vh)-1) + 8*(2*(b4 gt vh)-1) + 4*(2*(b3 gt vh)-1) + 2*(2*(b2 gt vh)-1) + (2*(b1 gt vh)-1)
 let q_swing_mv = 1000*(vs0 - vf0)/wsum

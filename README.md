@@ -60,7 +60,12 @@ Block figures from the same commit:
 | cmp1 + cmp2 | power at 10 MS/s | 57.4 uW | 44.6 uW | 78.0 uW | cmp1, cmp2 |
 | resamp | gain, amplify time | 8.05, 5.8 ns | 7.32, 6.5 ns | 8.31, 5.8 ns | resamp |
 | cdac2 | stage-2 code q | 6.67 mV | 6.91 mV | 6.37 mV | cdac2 |
-| cdac2 | dither steps 1, 2, 3 | 0.251, 0.502, 0.753 | 0.254, 0.508, 0.762 | 0.250, 0.499, 0.749 | cdac2 |
+| cdac2 | dither steps 1, 2, 3, in stage-2 codes | 0.251, 0.502, 0.753 | 0.254, 0.508, 0.762 | 0.250, 0.499, 0.749 | cdac2 |
+| cdac2 | top-plate movement from the dither while smp2 is closed | 0.0001 mV | 0.0016 mV | 0.00001 mV | cdac2 |
+| cdac2 | stage-2 code read back against the held residue | 63 = 63 | 63 = 63 | 63 = 63 | cdac2 |
+
+The last three cdac2 figures are also rows of the project's own configuration (dither_step, dither_still,
+stage2_readback), kept for cases S1, S3 and S4 of the design review.
 
 
 Rows not met yet, and parts not built yet (the model, the logic's bench and flow, the layout), are listed

@@ -21,7 +21,7 @@ covers it. Where a part is not built yet, the case stands in signoff/pending unt
 
 | # | failing case | severity | fix | test or run |
 |---|---|---|---|---|
-| S1 | cmp2 decided and switched cdac2's MSB in c11 while smp2, opened at the same edge, was still closed for up to 3 ns: charge error of about 1.5 stage-2 codes | serious | the seven stage-2 decisions run in c12..c2; cdac2's reset, smp2's closing and dout each move one cycle later (c3, c4, c4) | built into the control logic; chain at slow with delayed logic outputs |
+| S1 | cmp2 decided and switched cdac2's MSB in c11 while smp2, opened at the same edge, was still closed for up to 3 ns: charge error of about 1.5 stage-2 codes | serious | the seven stage-2 decisions run in c12..c2; cdac2's reset, smp2's closing and dout each move one cycle later (c3, c4, c4) | built into the control logic; row stage2_readback (cdac2 deck); chain at slow with delayed logic outputs |
 | S2 | Rounding in the combination costs up to 0.5 LSB of DNL, not 0.33: with W = 65 one output code collects three stage-2 codes (a numeric run of the combination formula gives a widest code of 1.47 LSB) | serious | DNL budget taken as 0.5 LSB for rounding, leaving 0.3 LSB for weight error, comparator offset and cdac1 mismatch at stage-1 boundaries; the combination arithmetic is to be run over mismatch and noise draws with the model before the DNL row is judged | model DNL over 20 draws a corner: not built yet (pending) |
-| S3 | A dither level held through the whole conversion moves no charge, so all four wake-up readings are equal | serious | cdac2 holds its dither capacitors at a rest level while smp2 is closed and moves them to the dth state only after smp2 opens; the middle node of each series half unit is reset to vrefn while smp2 is closed | cdac2 deck prints each dither state's threshold shift; the chain prints the eight wake-up readings |
-| S4 | CDAC driver latches had no clock to align pointers set a cycle ahead: a latch takes the decision meant for the previous bit | serious | both CDACs take clk_bit; each pointer passes a latch transparent while clk_bit is low; the comparators' outputs return to zero in reset | cdac1 and cdac2 decks under the real sequence; chain |
+| S3 | A dither level held through the whole conversion moves no charge, so all four wake-up readings are equal | serious | cdac2 holds its dither capacitors at a rest level while smp2 is closed and moves them to the dth state only after smp2 opens; the middle node of each series half unit is reset to vrefn while smp2 is closed | rows dither_step and dither_still (cdac2 deck); the chain prints the eight wake-up readings |
+| S4 | CDAC driver latches had no clock to align pointers set a cycle ahead: a latch takes the decision meant for the previous bit | serious | both CDACs take clk_bit; each pointer passes a latch transparent while clk_bit is low; the comparators' outputs return to zero in reset | row stage2_readback (cdac2 deck); cdac1 deck read-back; chain |
