@@ -131,45 +131,70 @@ def unknown_bits(records, window):
     return sum(count for time, count in records if window[0] <= time <= window[1])
 
 
-def deck_text(header, netlist, vdd, corner):
+def core_deck(title, header, netlist, corner, stimulus, end_ns, control):
+    """A deck of the core with its hookup, the given stimulus lines and .control lines."""
     tco = CLOCK_TO_OUTPUT_NS.get(corner)
     if tco is None:
         raise BenchError(f"no clock-to-output figure for corner {corner!r}")
     hookup = (ROOT / "benches" / "hookup.spice").read_text().replace("$ROOT", str(ROOT))
-    half = [f"{time:.3f}n {volts / 2:+.5f}" for time, volts in input_steps()]
-    inp = " ".join(f"{t} {0.9 + float(v):.5f}" for t, v in (item.split() for item in half))
-    inn = " ".join(f"{t} {0.9 - float(v):.5f}" for t, v in (item.split() for item in half))
-    end = period_start(RAMP_FIRST_PERIOD + RAMP_POINTS) + 40.0
-    power_from = period_start(POWER_PERIODS[0])
-    power_to = period_start(POWER_PERIODS[1])
-    return f"""* bampipe chain at {corner}
+    return f"""* {title} at {corner}
 .include {header}
 .include {netlist}
 .include {ROOT / 'cells' / 'bampipe_core.spice'}
 .param tco={tco}n
 {hookup}
 * STIMULUS
-vinp_src inp_src 0 pwl({inp})
-vinn_src inn_src 0 pwl({inn})
-vrstn_src rstn_src 0 pwl(0 0 {RESET_END_NS}n 0 {RESET_END_NS + 0.1}n {vdd})
-vpd_src pd_src 0 pwl(0 0 {PD_RISE_NS}n 0 {PD_RISE_NS + 0.1}n {vdd} {PD_FALL_NS}n {vdd} {PD_FALL_NS + 0.1}n 0)
-.save i(vdd) i(vrefp_src) i(vcm_src) i(vrefn_src)
+{stimulus}
 .options klu trtol=1
-.tran 0.5n {end:.1f}n
+.tran 0.5n {end_ns:.1f}n
 .control
 run
-meas tran idd_pd avg i(vdd) from={IDLE_WINDOW_NS[0]}n to={IDLE_WINDOW_NS[1]}n
-meas tran irefp_pd avg i(vrefp_src) from={IDLE_WINDOW_NS[0]}n to={IDLE_WINDOW_NS[1]}n
-meas tran icm_pd avg i(vcm_src) from={IDLE_WINDOW_NS[0]}n to={IDLE_WINDOW_NS[1]}n
-meas tran irefn_pd avg i(vrefn_src) from={IDLE_WINDOW_NS[0]}n to={IDLE_WINDOW_NS[1]}n
-meas tran idd_run avg i(vdd) from={power_from:.3f}n to={power_to:.3f}n
-meas tran irefp_run avg i(vrefp_src) from={power_from:.3f}n to={power_to:.3f}n
-meas tran icm_run avg i(vcm_src) from={power_from:.3f}n to={power_to:.3f}n
-meas tran irefn_run avg i(vrefn_src) from={power_from:.3f}n to={power_to:.3f}n
+{control}
 quit
 .endc
 .end
 """
+
+
+def deck_text(header, netlist, vdd, corner):
+    half = [(time, volts / 2) for time, volts in input_steps()]
+    inp = " ".join(f"{time:.3f}n {0.9 + volts:.5f}" for time, volts in half)
+    inn = " ".join(f"{time:.3f}n {0.9 - volts:.5f}" for time, volts in half)
+    stimulus = f"""vinp_src inp_src 0 pwl({inp})
+vinn_src inn_src 0 pwl({inn})
+vrstn_src rstn_src 0 pwl(0 0 {RESET_END_NS}n 0 {RESET_END_NS + 0.1}n {vdd})
+vpd_src pd_src 0 pwl(0 0 {PD_RISE_NS}n 0 {PD_RISE_NS + 0.1}n {vdd} {PD_FALL_NS}n {vdd} {PD_FALL_NS + 0.1}n 0)
+.save i(vdd) i(vrefp_src) i(vcm_src) i(vrefn_src)"""
+    windows = {"pd": IDLE_WINDOW_NS,
+               "run": (period_start(POWER_PERIODS[0]), period_start(POWER_PERIODS[1]))}
+    control = "\n".join(f"meas tran {name}_{window} avg i({source}) from={start:.3f}n to={stop:.3f}n"
+                         for window, (start, stop) in windows.items()
+                         for name, source in (("idd", "vdd"), ("irefp", "vrefp_src"),
+                                              ("icm", "vcm_src"), ("irefn", "vrefn_src")))
+    end = period_start(RAMP_FIRST_PERIOD + RAMP_POINTS) + 40.0
+    return core_deck("bampipe chain", header, netlist, corner, stimulus, end, control)
+
+
+def run_ngspice(decks, workdir):
+    """Runs each (name, text) deck in parallel in workdir and returns their logs."""
+    jobs = []
+    for name, text in decks:
+        deck = workdir / f"{name}.sp"
+        deck.write_text(text)
+        out = open(workdir / f"{name}.log", "w")
+        jobs.append((name, out, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=workdir,
+                                                 stdout=out, stderr=subprocess.STDOUT)))
+    logs = []
+    for name, out, process in jobs:
+        code = process.wait()
+        out.close()
+        text = (workdir / f"{name}.log").read_text(errors="replace")
+        if code != 0:
+            raise BenchError(f"ngspice exited with {code}; see {name}.log")
+        if re.search(r"^\s*(Error|ERROR)", text, re.MULTILINE):
+            raise BenchError(f"ngspice reported an error; see {name}.log")
+        logs.append(text)
+    return logs
 
 
 def supply_figures(measures, vdd):
@@ -200,17 +225,7 @@ def main():
         print(f"chain: {vvp} is missing; run make first", file=sys.stderr)
         return 2
     try:
-        deck = workdir / "chain.sp"
-        deck.write_text(deck_text(header, netlist, vdd, corner))
-        log = workdir / "chain.log"
-        with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=out,
-                                    stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
-        if re.search(r"^\s*(Error|ERROR)", text, re.MULTILINE):
-            raise BenchError(f"ngspice reported an error; see {log}")
+        text, = run_ngspice([("chain", deck_text(header, netlist, vdd, corner))], workdir)
         codes, weights, unknown, readings, measures = parse_records(text)
         if not codes:
             raise BenchError("the logic gave no code")

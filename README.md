@@ -64,8 +64,10 @@ Block figures from the same commit:
 | cdac2 | top-plate movement from the dither while smp2 is closed | 0.0001 mV | 0.0016 mV | 0.00001 mV | cdac2 |
 | cdac2 | stage-2 code read back against the held residue | 63 = 63 | 63 = 63 | 63 = 63 | cdac2 |
 
-The last three cdac2 figures are also rows of the project's own configuration (dither_step, dither_still,
-stage2_readback), kept for cases S1, S3 and S4 of the design review.
+Most block figures are also rows of the project's own configuration, from the block budgets and the
+design review: the sampler's settling, distortion and gate stress, alpha, the vcm switch, both settling
+steps, both decision times, the amplify time, and the last three cdac2 figures (cases S1, S3 and S4). The
+sampler's gate stress is not met yet: its worst gate-source is about 0.11 V over vdd at turn-on.
 
 
 Rows not met yet, and parts not built yet (the model, the logic's bench and flow, the layout), are listed
