@@ -16,7 +16,9 @@ from the schematic unless a note says otherwise.
 - **CI took about 50 minutes on 8 cores**, with the sine bench as the long pole: 32 conversions after
   the wake-up are 4.9 us of transient. Sixteen samples of the 4.6875 MHz tone take 7.5 cycles, so the
   second half of the record is the first half of the inverted sine. The bench now runs two 16-sample
-  halves in parallel, each after its own wake-up, and joins them into the 32-sample record.
+  halves in parallel, each after its own wake-up, and joins them into the 32-sample record. It gives the
+  same 32 codes and 58.26 dB as the single run; the CI run of commit f02b19c took 39 minutes, with the
+  three chain corners as the long pole.
 - **Kit buffers wired with the output in the VGND slot.** The pin order of sky130_fd_sc_hd__buf_2 is
   A VGND VNB VPB VPWR X. The first block benches put the output second, so the logic inputs sat near
   0.5 V and the stimulus supply drew tens of mA. Every bench now uses the kit's order.
