@@ -1,7 +1,9 @@
 # Design notes
 
 Each design failure met while building Bampipe, with its cause and the fix that was kept. Figures are
-from the schematic unless a note says otherwise.
+from the schematic. A figure that describes a failure comes from the development run of the cell
+version before its fix, which was not committed; a figure after a fix comes from the `signoff sim`
+runs of the block decks on commit 5631710 at the corner named.
 
 ## Whole converter and benches
 
