@@ -6,9 +6,9 @@ RTL := rtl/bampipe_ctrl.sv
 COSIM := $(BUILD)/cosim/bampipe_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps lint synth-check cosim chain sine pytest test clean
+.PHONY: all deps lint synth-check cosim layout layout-png chain sine pytest test clean
 
-all: deps lint synth-check cosim
+all: deps lint synth-check cosim layout
 
 # Python packages the benches and tests import
 deps:
@@ -26,8 +26,26 @@ cosim: $(COSIM)
 $(COSIM): rtl/bampipe_ctrl_cosim.sv $(RTL) | $(BUILD)/cosim
 	iverilog -g2012 -Wall -o $@ rtl/bampipe_ctrl_cosim.sv $(RTL)
 
-$(BUILD)/cosim $(BUILD)/rtl:
+$(BUILD)/cosim $(BUILD)/rtl $(BUILD)/layout:
 	mkdir -p $@
+
+# drawn cells: each Magic script places the kit's devices and writes NAME.gds in its working folder
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
+	rm -f $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	test -s $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+
+# small pictures of the drawn cells for the documents (committed, outside CI)
+layout-png: layout
+	for gds in $(LAYOUTS); do \
+	  $(PYTHON_EXE) layout/snapshot.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; \
+	done
 
 # the main job: the whole converter at typical, its codes and figures
 chain: all

@@ -97,7 +97,7 @@ in signoff/pending. The routed logic's share of power is not counted yet.
 | benches/ | ngspice decks and the Python that runs or reads them |
 | signoff/ | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
 | tests/ | tests of the bench measurements, planted faults |
-| docs/ | design notes and the design review table |
+| doc/ | design notes, the design review table and small plots |
 
 ## Use
 
