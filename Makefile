@@ -6,7 +6,7 @@ RTL := rtl/bampipe_ctrl.sv
 COSIM := $(BUILD)/cosim/bampipe_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps lint synth-check cosim layout layout-png chain sine pytest test clean
+.PHONY: all deps lint synth-check cosim layout layout-png chain sine step-check crossed pytest test clean
 
 all: deps lint synth-check cosim layout
 
@@ -54,6 +54,11 @@ chain: all
 
 sine: all
 	signoff sim signoff/bampipe.toml sine --corner tt
+
+# OUTSIDE CI
+# the ramp deck at 0.1 ns maximum step against the usual 0.5 ns, at typical
+step-check: all
+	CHAIN_MAX_STEP_NS=0.1 signoff sim signoff/sweeps/step.toml chain --corner tt
 
 pytest:
 	python3 -m pytest -q tests

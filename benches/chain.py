@@ -14,18 +14,25 @@ FIRST_C0_NS = 101.05          # first clk_bit rising edge that starts a c0, at t
 CODE_AFTER_C0_NS = 28.125     # codes are taken at the falling edge of c4 of the next period
 SAMPLE_AFTER_C0_NS = 21.875   # sampling instant, the falling edge of clk_samp in c3
 INPUT_STEP_AFTER_C0_NS = 30.0
-
 RESET_END_NS = 40.0
-PD_RISE_NS = 300.0
-PD_FALL_NS = 1300.0
-IDLE_WINDOW_NS = (800.0, 1300.0)
+LSB_VOLTS = 1.6 / 1024
+MAX_STEP_NS = 0.5
+
+# WAKE-UP DECK
+# held in power-down from reset, released, then a DC input until the code has settled
+WAKE_RELEASE_NS = 250.0
 DC_VOLTS = 0.2137
+SETTLED_AFTER_RELEASE = 20
+POWER_AFTER_RELEASE = (14, 24)   # normal conversions for the power figure, in periods after release
+
+# RAMP DECK
+# wakes up from reset, eight ramp points, then power-down with clocks running
 RAMP_VOLTS = 0.78
 RAMP_POINTS = 8
-RAMP_FIRST_PERIOD = 39
-POWER_PERIODS = (28, 38)      # normal conversions in the DC phase
-SETTLED_AFTER_RELEASE = 20
-LSB_VOLTS = 1.6 / 1024
+RAMP_FIRST_PERIOD = 14
+# pd seen two clk_samp edges later parks the slot after the last ramp sample
+PD_RISE_PERIOD = RAMP_FIRST_PERIOD + RAMP_POINTS - 2
+IDLE_PERIODS = (24, 28)          # clk_bit stopped from period 23
 IDEAL_RAMP_SPAN = 2 * RAMP_VOLTS / LSB_VOLTS
 
 # logic clock-to-output at each corner: the budget is 3 ns at slow, with the kit buffer after it
@@ -49,14 +56,19 @@ def ramp_level(index):
     return -RAMP_VOLTS + 2 * RAMP_VOLTS * index / (RAMP_POINTS - 1)
 
 
-def input_steps():
-    """(time, differential volts) corners of the piecewise-linear input."""
-    points = [(0.0, DC_VOLTS)]
-    for index in range(RAMP_POINTS):
+def ramp_steps():
+    """(time, differential volts) corners of the ramp deck's piecewise-linear input."""
+    points = [(0.0, ramp_level(0))]
+    for index in range(1, RAMP_POINTS):
         start = period_start(RAMP_FIRST_PERIOD + index - 1) + INPUT_STEP_AFTER_C0_NS
         points.append((start, points[-1][1]))
         points.append((start + 1.0, ramp_level(index)))
     return points
+
+
+def release_period(release_ns):
+    """First period whose sample is taken after release_ns."""
+    return math.ceil((release_ns - FIRST_C0_NS - SAMPLE_AFTER_C0_NS) / PERIOD_NS)
 
 
 def parse_records(text):
@@ -91,13 +103,12 @@ def parse_records(text):
 
 def first_valid(codes, release_ns, last_dc_period):
     """Sample periods from release to the first code after which every DC code stays within 2 LSB."""
-    release_period = math.ceil((release_ns - FIRST_C0_NS - SAMPLE_AFTER_C0_NS) / PERIOD_NS)
-    dc = [(time, code) for time, code, _ in codes
-          if release_period <= sample_period(time) <= last_dc_period]
+    first = release_period(release_ns)
+    dc = [(time, code) for time, code, _ in codes if first <= sample_period(time) <= last_dc_period]
     if len(dc) < 4:
         raise BenchError("fewer than four DC codes after release")
     tail = dc[-4:]
-    if sample_period(tail[0][0]) < release_period + SETTLED_AFTER_RELEASE:
+    if sample_period(tail[0][0]) < first + SETTLED_AFTER_RELEASE:
         raise BenchError("the last four DC codes come too early to stand for the settled value")
     settled = statistics.median(code for _, code in tail)
     start = len(dc) - 1
@@ -131,7 +142,7 @@ def unknown_bits(records, window):
     return sum(count for time, count in records if window[0] <= time <= window[1])
 
 
-def core_deck(title, header, netlist, corner, stimulus, end_ns, control):
+def core_deck(title, header, netlist, corner, stimulus, end_ns, control, max_step_ns=MAX_STEP_NS):
     """A deck of the core with its hookup, the given stimulus lines and .control lines."""
     tco = CLOCK_TO_OUTPUT_NS.get(corner)
     if tco is None:
@@ -146,7 +157,7 @@ def core_deck(title, header, netlist, corner, stimulus, end_ns, control):
 * STIMULUS
 {stimulus}
 .options klu trtol=1
-.tran 0.5n {end_ns:.1f}n
+.tran {max_step_ns}n {end_ns:.1f}n
 .control
 run
 {control}
@@ -156,23 +167,50 @@ quit
 """
 
 
-def deck_text(header, netlist, vdd, corner):
-    half = [(time, volts / 2) for time, volts in input_steps()]
-    inp = " ".join(f"{time:.3f}n {0.9 + volts:.5f}" for time, volts in half)
-    inn = " ".join(f"{time:.3f}n {0.9 - volts:.5f}" for time, volts in half)
-    stimulus = f"""vinp_src inp_src 0 pwl({inp})
-vinn_src inn_src 0 pwl({inn})
+def pwl(points):
+    return " ".join(f"{time:.3f}n {volts:.5f}" for time, volts in points)
+
+
+def input_sources(points):
+    half = [(time, volts / 2) for time, volts in points]
+    return (f"vinp_src inp_src 0 pwl({pwl([(time, 0.9 + volts) for time, volts in half])})\n"
+            f"vinn_src inn_src 0 pwl({pwl([(time, 0.9 - volts) for time, volts in half])})")
+
+
+def supply_measures(window, start_ns, stop_ns):
+    return "\n".join(f"meas tran {name}_{window} avg i({source}) from={start_ns:.3f}n to={stop_ns:.3f}n"
+                     for name, source in (("idd", "vdd"), ("irefp", "vrefp_src"),
+                                          ("icm", "vcm_src"), ("irefn", "vrefn_src")))
+
+
+def wake_deck(header, netlist, vdd, corner):
+    """Power-down from reset, release, DC input until the code has settled; active power."""
+    first = release_period(WAKE_RELEASE_NS)
+    last_dc = first + SETTLED_AFTER_RELEASE + 3
+    stimulus = f"""{input_sources([(0.0, DC_VOLTS)])}
 vrstn_src rstn_src 0 pwl(0 0 {RESET_END_NS}n 0 {RESET_END_NS + 0.1}n {vdd})
-vpd_src pd_src 0 pwl(0 0 {PD_RISE_NS}n 0 {PD_RISE_NS + 0.1}n {vdd} {PD_FALL_NS}n {vdd} {PD_FALL_NS + 0.1}n 0)
+vpd_src pd_src 0 pwl(0 {vdd} {WAKE_RELEASE_NS}n {vdd} {WAKE_RELEASE_NS + 0.1}n 0)
 .save i(vdd) i(vrefp_src) i(vcm_src) i(vrefn_src)"""
-    windows = {"pd": IDLE_WINDOW_NS,
-               "run": (period_start(POWER_PERIODS[0]), period_start(POWER_PERIODS[1]))}
-    control = "\n".join(f"meas tran {name}_{window} avg i({source}) from={start:.3f}n to={stop:.3f}n"
-                         for window, (start, stop) in windows.items()
-                         for name, source in (("idd", "vdd"), ("irefp", "vrefp_src"),
-                                              ("icm", "vcm_src"), ("irefn", "vrefn_src")))
-    end = period_start(RAMP_FIRST_PERIOD + RAMP_POINTS) + 40.0
-    return core_deck("bampipe chain", header, netlist, corner, stimulus, end, control)
+    control = supply_measures("run", period_start(first + POWER_AFTER_RELEASE[0]),
+                              period_start(first + POWER_AFTER_RELEASE[1]))
+    end = period_start(last_dc + 1) + 40.0
+    return core_deck("bampipe wake-up", header, netlist, corner, stimulus, end, control)
+
+
+def ramp_deck(header, netlist, vdd, corner, max_step_ns=MAX_STEP_NS):
+    """Wake-up from reset, eight ramp conversions, then power-down with clocks running."""
+    pd_rise = period_start(PD_RISE_PERIOD) + INPUT_STEP_AFTER_C0_NS
+    stimulus = f"""{input_sources(ramp_steps())}
+vrstn_src rstn_src 0 pwl(0 0 {RESET_END_NS}n 0 {RESET_END_NS + 0.1}n {vdd})
+vpd_src pd_src 0 pwl(0 0 {pd_rise:.3f}n 0 {pd_rise + 0.1:.3f}n {vdd})
+.save i(vdd) i(vrefp_src) i(vcm_src) i(vrefn_src)"""
+    control = supply_measures("pd", *idle_window())
+    end = period_start(IDLE_PERIODS[1]) + 1.0
+    return core_deck("bampipe ramp", header, netlist, corner, stimulus, end, control, max_step_ns)
+
+
+def idle_window():
+    return period_start(IDLE_PERIODS[0]), period_start(IDLE_PERIODS[1])
 
 
 def run_ngspice(decks, workdir):
@@ -210,32 +248,53 @@ def supply_figures(measures, vdd):
     return power_uw, pd_ua
 
 
-def main():
+def bench_environment():
+    """Header, netlist, run folder, corner and vdd of this signoff run; the d_cosim model must exist."""
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        settings = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                    Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
+                    float(os.environ["SIGNOFF_VDD"]))
     except KeyError as missing:
-        print(f"chain: {missing} is not set", file=sys.stderr)
-        return 2
+        raise BenchError(f"{missing} is not set") from None
     vvp = ROOT / "build" / "cosim" / "bampipe_ctrl_cosim.vvp"
     if not vvp.exists():
-        print(f"chain: {vvp} is missing; run make first", file=sys.stderr)
-        return 2
+        raise BenchError(f"{vvp} is missing; run make first")
+    return settings
+
+
+def step_check(header, netlist, workdir, corner, vdd, max_step_ns):
+    """The ramp deck at the usual and at another maximum step, from the same cells."""
+    decks = [("ramp", ramp_deck(header, netlist, vdd, corner)),
+             ("ramp_step", ramp_deck(header, netlist, vdd, corner, max_step_ns))]
+    usual, other = (ramp_codes(parse_records(text)[0]) for text in run_ngspice(decks, workdir))
+    print(f"max_step_ns = {max_step_ns}")
+    for index, (first, second) in enumerate(zip(usual, other)):
+        print(f"ramp_code_{index} = {first}")
+        print(f"ramp_code_step_{index} = {second}")
+    print(f"step_moved_lsb = {max(abs(first - second) for first, second in zip(usual, other))}")
+
+
+def main():
     try:
-        text, = run_ngspice([("chain", deck_text(header, netlist, vdd, corner))], workdir)
-        codes, weights, unknown, readings, measures = parse_records(text)
-        if not codes:
+        header, netlist, workdir, corner, vdd = bench_environment()
+        if "CHAIN_MAX_STEP_NS" in os.environ:
+            step_check(header, netlist, workdir, corner, vdd, float(os.environ["CHAIN_MAX_STEP_NS"]))
+            return 0
+        wake_text, ramp_text = run_ngspice([("wake", wake_deck(header, netlist, vdd, corner)),
+                                            ("ramp", ramp_deck(header, netlist, vdd, corner))], workdir)
+        codes, weights, unknown_wake, readings, measures = parse_records(wake_text)
+        ramp_records, ramp_weights, unknown_ramp, _, ramp_measures = parse_records(ramp_text)
+        if not codes or not ramp_records:
             raise BenchError("the logic gave no code")
-        last_dc = RAMP_FIRST_PERIOD - 1
-        wake, settled = first_valid(codes, PD_FALL_NS, last_dc)
-        ramp = ramp_codes(codes)
-        inl, span = ramp_figures(ramp)
-        power_uw, pd_ua = supply_figures(measures, vdd)
-        if not weights:
+        if not weights or not ramp_weights:
             raise BenchError("the wake-up gave no weight")
+        last_dc = release_period(WAKE_RELEASE_NS) + SETTLED_AFTER_RELEASE + 3
+        wake, settled = first_valid(codes, WAKE_RELEASE_NS, last_dc)
+        ramp = ramp_codes(ramp_records)
+        inl, span = ramp_figures(ramp)
+        power_uw, pd_ua = supply_figures({**measures, **ramp_measures}, vdd)
+        unknown = (unknown_bits(unknown_wake, (RESET_END_NS, WAKE_RELEASE_NS))
+                   + unknown_bits(unknown_ramp, idle_window()))
     except (BenchError, OSError, ValueError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
@@ -245,9 +304,10 @@ def main():
     print(f"ramp_span_pct = {span:.2f}")
     print(f"power_uw = {power_uw:.2f}")
     print(f"pd_ua = {pd_ua:.4f}")
-    print(f"unknown_bits = {unknown_bits(unknown, IDLE_WINDOW_NS)}")
+    print(f"unknown_bits = {unknown}")
     print(f"weight = {weights[-1][1]:.3f}")
     print(f"calerr = {weights[-1][2]}")
+    print(f"weight_ramp = {ramp_weights[-1][1]:.3f}")
     print(f"dc_code = {settled}")
     print(f"clock_to_output_ns = {CLOCK_TO_OUTPUT_NS[corner]}")
     for index, code in enumerate(ramp):

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from chain import BenchError, ROOT, core_deck, parse_records, period_start, run_ngspice, sample_period  # noqa: E402
+from chain import BenchError, bench_environment, core_deck, parse_records, period_start, run_ngspice, sample_period  # noqa: E402
 
 SAMPLES = 32
 SIGNAL_BIN = 15               # 15 cycles in 32 samples at 10 MS/s: 4.6875 MHz
@@ -55,18 +54,7 @@ vpd_src pd_src 0 0
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"sine: {missing} is not set", file=sys.stderr)
-        return 2
-    if not (ROOT / "build" / "cosim" / "bampipe_ctrl_cosim.vvp").exists():
-        print("sine: the d_cosim model is missing; run make first", file=sys.stderr)
-        return 2
-    try:
+        header, netlist, workdir, corner, vdd = bench_environment()
         logs = run_ngspice([("sine_first", half_deck(header, netlist, vdd, corner, 1)),
                             ("sine_second", half_deck(header, netlist, vdd, corner, -1))], workdir)
         halves = [sine_codes(parse_records(text)[0], count=HALF) for text in logs]
