@@ -60,6 +60,16 @@ sine: all
 step-check: all
 	CHAIN_MAX_STEP_NS=0.1 signoff sim signoff/sweeps/step.toml chain --corner tt
 
+# each block's shortest bench at the crossed corners
+CROSSED_BENCHES := bootsw cdac1 cmp1 cmp2 cdac2 resamp
+
+crossed: all
+	mkdir -p $(BUILD)/crossed
+	@status=0; for bench in $(CROSSED_BENCHES); do \
+	  signoff sim signoff/sweeps/crossed.toml $$bench > $(BUILD)/crossed/$$bench.log 2>&1 || status=1; \
+	  grep -h "^row" $(BUILD)/crossed/$$bench.log || { echo "$$bench: no row printed"; status=1; }; \
+	done; exit $$status
+
 pytest:
 	python3 -m pytest -q tests
 

@@ -134,7 +134,8 @@ def deck(header_file, netlist_file, sequence, vdd):
              "* a bounded step: long steps ending on a pwl corner made the matrix singular\n",
              f".tran 20p {n * PERIOD:.4e} 0 100p\n",
              ".control\nrun\n",
-             "let vi = v(topp) - v(topn)\nlet vo = v(t2p) - v(t2n)\nlet cm = (v(t2p) + v(t2n)) / 2\n"]
+             "let vi = v(topp) - v(topn)\nlet vo = v(t2p) - v(t2n)\nlet cm = (v(t2p) + v(t2n)) / 2\n",
+             "let dropp = v(t2p) - v(resp)\nlet dropn = v(t2n) - v(resn)\n"]
     for k in range(n):
         ti = k * PERIOD + 9 * BIT
         to = k * PERIOD + 11 * BIT + d - 0.05e-9
@@ -143,7 +144,10 @@ def deck(header_file, netlist_file, sequence, vdd):
         lines.append(f"meas tran cm{k} find cm at={to:.4e}\n")
         lines.append(f"meas tran ta{k} trig v(amp) val={vdd / 2} rise=1 td={ti - 1e-9:.4e} "
                      f"targ v(xdut.go) val={vdd / 2} fall=1 td={ti:.4e}\n")
-        lines.append(f"print vi{k} vo{k} ta{k} cm{k}\n")
+        for side in "pn":
+            lines.append(f"meas tran dr{side}{k} find drop{side} when v(xdut.go)={vdd / 2} fall=1 "
+                         f"td={ti:.4e}\n")
+        lines.append(f"print vi{k} vo{k} ta{k} cm{k} drp{k} drn{k}\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
@@ -159,9 +163,9 @@ def simulate(name, header_file, netlist_file, sequence, vdd, folder):
         raise RuntimeError(f"{name}: simulation failed, see {name}.log")
     names = []
     for k in range(len(sequence)):
-        names += [f"vi{k}", f"vo{k}", f"ta{k}", f"cm{k}"]
+        names += [f"vi{k}", f"vo{k}", f"ta{k}", f"cm{k}", f"drp{k}", f"drn{k}"]
     vals = read_figures(run.stdout, names)
-    return [vals[4 * k:4 * k + 4] for k in range(len(sequence))]
+    return [vals[6 * k:6 * k + 6] for k in range(len(sequence))]
 
 
 def interleave(levels, previous):
@@ -205,6 +209,8 @@ def main():
     print(f"memory_pct = {memory_pct([r[1] for r in high], [r[1] for r in low], fs2):.4f}")
     print(f"tamp_ns = {1e9 * max(r[2] for r in high + low):.3f}")
     print(f"out_cm_v = {min(r[3] for r in high + low):.4f}")
+    # amplifier output against the cdac2 top plate when the detector trips
+    print(f"switch_drop_v = {max(max(abs(r[4]), abs(r[5])) for r in high + low):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -100,3 +101,65 @@ def test_supply_figures_signs_and_missing():
     del measures["icm_run"]
     with pytest.raises(chain.BenchError):
         chain.supply_figures(measures, 1.8)
+
+
+def deck_end_ns(text):
+    match = re.search(r"^\.tran \S+ ([0-9.]+)n$", text, re.MULTILINE)
+    assert match, "no .tran line"
+    return float(match.group(1))
+
+
+def test_release_period_first_sample_after_release():
+    assert chain.release_period(250.0) == 2
+    sample_2 = chain.period_start(2) + chain.SAMPLE_AFTER_C0_NS
+    assert chain.release_period(sample_2 - 1.0) == 2
+    assert chain.release_period(sample_2 + 1.0) == 3
+
+
+def test_ramp_steps_levels_and_order():
+    steps = chain.ramp_steps()
+    assert steps[0] == (0.0, pytest.approx(-chain.RAMP_VOLTS))
+    assert steps[-1][1] == pytest.approx(chain.RAMP_VOLTS)
+    levels = [volts for _, volts in steps[::2]]
+    assert levels == sorted(levels)
+    # each new level is in place before the sampling instant of its period
+    for index in range(1, chain.RAMP_POINTS):
+        change = steps[2 * index][0]
+        sample = chain.period_start(chain.RAMP_FIRST_PERIOD + index) + chain.SAMPLE_AFTER_C0_NS
+        previous = chain.period_start(chain.RAMP_FIRST_PERIOD + index - 1) + chain.SAMPLE_AFTER_C0_NS
+        assert previous < change < sample
+
+
+def test_wake_deck_holds_every_dc_code_and_the_power_window():
+    text = chain.wake_deck("header.spice", "cells.spice", 1.8, "tt")
+    end = deck_end_ns(text)
+    last_dc = chain.release_period(chain.WAKE_RELEASE_NS) + chain.SETTLED_AFTER_RELEASE + 3
+    assert code_time(last_dc) < end
+    windows = [float(value) for value in re.findall(r"to=([0-9.]+)n", text)]
+    assert windows and max(windows) <= end
+    assert "idd_run" in text and "idd_pd" not in text
+
+
+def test_ramp_deck_codes_before_power_down():
+    text = chain.ramp_deck("header.spice", "cells.spice", 1.8, "slow")
+    assert deck_end_ns(text) >= chain.idle_window()[1]
+    assert ".param tco=2.7n" in text
+    last_sample = chain.RAMP_FIRST_PERIOD + chain.RAMP_POINTS - 1
+    # pd reaches the slot logic two clk_samp edges after it rises: after the last ramp slot began
+    pd_rise = chain.period_start(chain.PD_RISE_PERIOD) + chain.INPUT_STEP_AFTER_C0_NS
+    assert chain.period_start(last_sample - 1) < pd_rise < chain.period_start(last_sample + 1)
+    assert chain.idle_window()[0] > code_time(last_sample + 1)
+    assert ".tran 0.1n" in chain.ramp_deck("h", "n", 1.8, "tt", 0.1)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(chain.BenchError):
+        chain.ramp_deck("header.spice", "cells.spice", 1.8, "nominal")
+
+
+def test_bench_environment_missing_setting_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, "1.8")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(chain.BenchError):
+        chain.bench_environment()
