@@ -101,6 +101,18 @@ def parse_records(text):
     return codes, weights, unknown, readings, measures
 
 
+def stage_codes(text):
+    """Stage-1 and stage-2 codes behind each output code, by sample period."""
+    stages = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "STAGES":
+            if len(fields) != 4:
+                raise BenchError(f"garbled record: {line!r}")
+            stages[sample_period(float(fields[1]))] = (int(fields[2]), int(fields[3]))
+    return stages
+
+
 def first_valid(codes, release_ns, last_dc_period):
     """Sample periods from release to the first code after which every DC code stays within 2 LSB."""
     first = release_period(release_ns)
@@ -119,13 +131,16 @@ def first_valid(codes, release_ns, last_dc_period):
     return math.ceil((dc[start][0] - release_ns) / PERIOD_NS), settled
 
 
-def ramp_codes(codes):
-    by_period = {sample_period(time): code for time, code, _ in codes}
+def ramp_points(by_period):
     wanted = [RAMP_FIRST_PERIOD + index for index in range(RAMP_POINTS)]
     missing = [period for period in wanted if period not in by_period]
     if missing:
         raise BenchError(f"no code for ramp periods {missing}")
     return [by_period[period] for period in wanted]
+
+
+def ramp_codes(codes):
+    return ramp_points({sample_period(time): code for time, code, _ in codes})
 
 
 def ramp_figures(ramp):
@@ -292,6 +307,7 @@ def main():
         wake, settled = first_valid(codes, WAKE_RELEASE_NS, last_dc)
         ramp = ramp_codes(ramp_records)
         inl, span = ramp_figures(ramp)
+        stages = ramp_points(stage_codes(ramp_text))
         power_uw, pd_ua = supply_figures({**measures, **ramp_measures}, vdd)
         unknown = (unknown_bits(unknown_wake, (RESET_END_NS, WAKE_RELEASE_NS))
                    + unknown_bits(unknown_ramp, idle_window()))
@@ -310,8 +326,10 @@ def main():
     print(f"weight_ramp = {ramp_weights[-1][1]:.3f}")
     print(f"dc_code = {settled}")
     print(f"clock_to_output_ns = {CLOCK_TO_OUTPUT_NS[corner]}")
-    for index, code in enumerate(ramp):
+    for index, (code, (first, second)) in enumerate(zip(ramp, stages)):
         print(f"ramp_code_{index} = {code}")
+        print(f"ramp_stage1_{index} = {first}")
+        print(f"ramp_stage2_{index} = {second}")
     # wake-up readings at the four dither states (review case S3)
     for forced, dither, reading in readings[-8:]:
         print(f"reading_{forced}_dither{dither} = {reading}")

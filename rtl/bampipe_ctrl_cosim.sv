@@ -38,6 +38,7 @@ module bampipe_ctrl_cosim (
   always @(negedge to_logic[15])
     if (word[1] === 1'b1) begin
       $display("CODE %0.3f %0d %0d", $realtime, word[11:2], word[0]);
+      $display("STAGES %0.3f %0d %0d", $realtime, ctrl.code1_held, ctrl.code2);
       $fflush;
     end
 

@@ -163,3 +163,10 @@ def test_bench_environment_missing_setting_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(chain.BenchError):
         chain.bench_environment()
+
+
+def test_stage_codes_by_sample_period():
+    text = f"STAGES {code_time(14):.3f} 1 34\nCODE {code_time(14):.3f} 34 0\nSTAGES {code_time(15):.3f} 5 70\n"
+    assert chain.stage_codes(text) == {14: (1, 34), 15: (5, 70)}
+    with pytest.raises(chain.BenchError):
+        chain.stage_codes("STAGES 12.0 3\n")

@@ -1,0 +1,169 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work (cases R and S) and once more on the first cut, the
+whole converter on schematic transistors (cases C). Each review worked concrete failing cases through
+the plan or the circuits. Every case is kept here with the test or run that covers it. A case whose
+part is not built yet stands in signoff/pending until that part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - Stage 2 no finer than the output LSB: a 1-bit-overlap stage 2 with W = 32 skips or doubles
+       codes for any gain error beyond 2 %
+     - serious
+     - Stage 2 makes seven decisions with six switched capacitors (D2 in 0..127, W nominal 64,
+       clamp 44..88)
+     - ctrl bench with gains 10 % and 25 % off, model DNL at slow and fast: not built yet (pending)
+   * - R2
+     - cdac2's top plates never precharged: closing smp2 only with amp high drops the common mode at
+       once and trips the detector, gain about 1
+     - serious
+     - cdac2 returns to vcm, then smp2 closes early (c4), so the amplifier's precharge resets the top
+       plates to vdd through c8
+     - resamp bench with the top plates starting away from vdd and the previous residue at either
+       extreme (gain_dev_pct, memory_pct); chain wake-up weight
+   * - R3
+     - SAR loop through synthesised logic longer than a bit cycle at slow
+     - serious
+     - comparators clocked from clk_bit through a glitch-free gate, enable and pointer set a cycle
+       ahead, decision written by the analog into the driver latch, read back by the logic
+     - chain at slow with the logic's outputs delayed by 2.7 ns plus a kit buffer; row
+       stage1_last_settling (cdac1 deck)
+   * - R4
+     - Top-plate parasitics shrink the DAC span below full scale
+     - serious
+     - references at 1.35 and 0.45 V, Cp1 at most 10 % of Ctot1, ramp over +-0.78 V
+     - row stage1_alpha (cdac1 deck) at every corner; chain frame and function at every corner
+   * - R5
+     - vcm switches off at the slow corner
+     - serious
+     - vcm switches are NMOS with the gate bootstrapped to vcm + vdd
+     - rows vcm_switch and stage1_step_settling (cdac1 deck) at every corner
+   * - R6
+     - No safe, low-power way into power-down
+     - serious
+     - pd taken in on clk_samp by two flip-flops; the logic parks the analog, then a flip-flop on
+       clk_samp's falling edge drops the enable of an AND gate on clk_bit; release in reverse
+     - chain pd_current; ctrl bench with pd at each of the 16 cycles: not built yet (pending)
+   * - R7
+     - Power-down current read from an undefined start
+     - serious
+     - asynchronous rst_n puts every output and the clock enable in the power-down state; stimulus
+       buffers on their own supply; bridges' unknown level 0
+     - chain prints pd_ua after the ramp's conversions and unknown_bits in both power-down windows
+   * - R8
+     - The power rows cannot see the logic
+     - serious
+     - the routed netlist's power from OpenSTA with SPEF is added to the transistors'
+     - planted clock-stop fault on the routed logic's power-down power: not built yet (pending)
+   * - S1
+     - cmp2 decided and switched cdac2's MSB in c11 while smp2 was still closed for up to 3 ns
+     - serious
+     - the seven stage-2 decisions run in c12..c2; cdac2's reset, smp2's closing and dout each move
+       one cycle later (c3, c4, c4)
+     - row stage2_readback (cdac2 deck); chain at slow with delayed logic outputs
+   * - S2
+     - Rounding in the combination costs up to 0.5 LSB of DNL, not 0.33
+     - serious
+     - DNL budget takes 0.5 LSB for rounding, leaving 0.3 LSB for weight error, comparator offsets
+       and cdac1 mismatch at stage-1 boundaries
+     - model DNL over 20 draws a corner: not built yet (pending)
+   * - S3
+     - A dither level held through the whole conversion moves no charge, so all four wake-up
+       readings are equal
+     - serious
+     - dither capacitors rest while smp2 is closed and take the dth state after it opens; the middle
+       node of each series half unit is reset to vrefn while smp2 is closed
+     - rows dither_step and dither_still (cdac2 deck); the chain prints the eight wake-up readings
+   * - S4
+     - CDAC driver latches had no clock to align pointers set a cycle ahead
+     - serious
+     - both CDACs take clk_bit; each pointer passes a latch transparent while clk_bit is low; the
+       comparators' outputs return to zero in reset
+     - row stage2_readback (cdac2 deck); chain
+   * - C1
+     - CI cost: the chain took 28 to 37 minutes a corner, CI 39 minutes on 8 cores and about 200
+       CPU-minutes
+     - serious
+     - CI_FIX
+     - .ci/run prints wall and CPU time
+   * - C2
+     - Frame at fast 1.57 of 2 LSB, the first ramp code 1.6 LSB above the line of the others
+     - moderate
+     - C2_FIX
+     - row frame at every corner on the extracted cells; design notes
+   * - C3
+     - smp2 switch drop: the detector senses the amplifier side, 0.23 V away from the cdac2 top
+       plate at tt
+     - moderate
+     - C3_FIX
+     - rows residue_gain and residue_nonlin on the extracted amplifier; resamp prints
+       switch_drop_v
+   * - C4
+     - Loop decks at 0.5 ns maximum step, never compared with a finer step
+     - moderate
+     - C4_FIX
+     - make step-check; design notes
+   * - C5
+     - Sampler gate stress about 0.11 V over vdd at turn-on
+     - moderate
+     - C5_FIX
+     - row sampler_stress
+   * - C6
+     - vcm_booster was a second block inside cdac_bit.spice
+     - minor
+     - its own cell file, cells/vcm_booster.spice
+     - the cell list in signoff/bampipe.toml
+   * - C7
+     - The stage-2 range rule had no figure; no deck for the amplifier's or cmp2's offset
+     - serious
+     - mismatch decks for both offsets and a range margin from simulated figures
+     - rows cmp2_offset, resamp_offset and stage2_range
+   * - C8
+     - Offset decks fed from plain capacitors and loaded by stand-ins
+     - moderate
+     - kit MIM units for the source and the real next stage as the load
+     - rows cmp1_offset and cmp2_offset
+   * - C9
+     - DNL rests on cdac1 mismatch and the weight's reading noise
+     - serious
+     - C9_FIX
+     - design notes (noise estimate); model dnl over 20 draws a corner: not built yet (pending)
+   * - C10
+     - The combination does not fit one bit cycle at slow (slack -6.7 ns)
+     - serious
+     - open: the combination is to be spread over several cycles
+     - flow_setup at slow: not built yet (pending)
+   * - C11
+     - About 138 flip-flops on the one running clock take about 0.9 mW at 160 MHz
+     - serious
+     - open: register groups are to be clocked only when they work
+     - power with the routed logic: not built yet (pending)
+   * - C12
+     - A clock-gating cell on the free-running clk_bit costs about 3.5 uA
+     - serious
+     - one plain AND input on the ungated clk_bit, as the RTL has now
+     - pd_current with the routed logic: not built yet (pending)
+   * - C13
+     - Faults rerun long rows at every corner
+     - moderate
+     - every fault is aimed at a short row
+     - .ci/run CPU time
+   * - C14
+     - calerr is never exercised
+     - moderate
+     - open: gains that put W near 40 and 95 in the ctrl bench
+     - ctrl bench: not built yet (pending)
+   * - C15
+     - The weight's accuracy is never judged under noise
+     - moderate
+     - open: the model prints each noisy draw's weight error
+     - ctrl bench and the model's own row: not built yet (pending)
