@@ -35,6 +35,18 @@ PD_RISE_PERIOD = RAMP_FIRST_PERIOD + RAMP_POINTS - 2
 IDLE_PERIODS = (24, 28)          # clk_bit stopped from period 23
 IDEAL_RAMP_SPAN = 2 * RAMP_VOLTS / LSB_VOLTS
 
+# STAGE-2 RANGE
+# Stage 2 holds 63.5 codes either side of its centre. The residue it must hold is half a stage-1
+# step plus the 3-sigma bounds of the rows cmp1_offset, resamp_offset and cmp2_offset and the
+# 4 LSB bound of stage1_step_settling, at the amplifier input. The stage-1 step is taken at the
+# smallest alpha that stage1_alpha allows, which gives the least margin.
+STAGE2_HALF_CODES = 63.5
+GAIN_HEADROOM = 1.25
+ALPHA_MIN = 0.9
+STAGE1_STEP_MV = 1000 * 1.8 * ALPHA_MIN / 32
+RESIDUE_ERRORS_MV = {"cmp1_offset": 8.0, "resamp_offset": 5.0, "cmp2_offset": 1.0,
+                     "stage1_step_settling": 4 * STAGE1_STEP_MV / 32}
+
 # logic clock-to-output at each corner: the budget is 3 ns at slow, with the kit buffer after it
 CLOCK_TO_OUTPUT_NS = {"tt": 1.0, "slow": 2.7, "fast": 0.6}
 
@@ -151,6 +163,16 @@ def ramp_figures(ramp):
     steps = len(ramp) - 1
     inl = max(abs(code - (first + (last - first) * index / steps)) for index, code in enumerate(ramp))
     return inl, 100.0 * (last - first) / IDEAL_RAMP_SPAN
+
+
+def range_margin_mv(weight):
+    """Residue that stage 2 holds at 25 % more gain, less the residue it must hold, in mV at the
+    amplifier input; weight is the wake-up weight W, one stage-1 step in stage-2 codes."""
+    if weight <= 0:
+        raise BenchError("the weight must be positive")
+    held = STAGE2_HALF_CODES * STAGE1_STEP_MV / (GAIN_HEADROOM * weight)
+    needed = STAGE1_STEP_MV / 2 + math.sqrt(sum(value ** 2 for value in RESIDUE_ERRORS_MV.values()))
+    return held - needed
 
 
 def unknown_bits(records, window):
@@ -324,6 +346,7 @@ def main():
     print(f"weight = {weights[-1][1]:.3f}")
     print(f"calerr = {weights[-1][2]}")
     print(f"weight_ramp = {ramp_weights[-1][1]:.3f}")
+    print(f"range_margin_mv = {range_margin_mv(weights[-1][1]):.3f}")
     print(f"dc_code = {settled}")
     print(f"clock_to_output_ns = {CLOCK_TO_OUTPUT_NS[corner]}")
     for index, (code, (first, second)) in enumerate(zip(ramp, stages)):

@@ -170,3 +170,14 @@ def test_stage_codes_by_sample_period():
     assert chain.stage_codes(text) == {14: (1, 34), 15: (5, 70)}
     with pytest.raises(chain.BenchError):
         chain.stage_codes("STAGES 12.0 3\n")
+
+
+def test_range_margin_known_answer_and_direction():
+    step = 1000 * 1.8 * 0.9 / 32
+    errors = math.sqrt(8.0 ** 2 + 5.0 ** 2 + 1.0 ** 2 + (4 * step / 32) ** 2)
+    assert chain.range_margin_mv(64.0) == pytest.approx(63.5 * step / 80.0 - step / 2 - errors)
+    # more gain leaves less room: a doubled weight turns the margin negative
+    assert chain.range_margin_mv(60.0) > chain.range_margin_mv(66.0)
+    assert chain.range_margin_mv(128.0) < 0
+    with pytest.raises(chain.BenchError):
+        chain.range_margin_mv(0.0)
