@@ -56,9 +56,11 @@ sine: all
 	signoff sim signoff/bampipe.toml sine --corner tt
 
 # OUTSIDE CI
-# the ramp deck at 0.1 ns maximum step against the usual 0.5 ns, at typical
+# the ramp deck at 0.1 ns maximum step against the usual 0.5 ns, at typical; this mode prints
+# none of the chain's rows, so only the step figure decides
 step-check: all
-	CHAIN_MAX_STEP_NS=0.1 signoff sim signoff/sweeps/step.toml chain --corner tt
+	-CHAIN_MAX_STEP_NS=0.1 signoff sim signoff/sweeps/step.toml chain --corner tt
+	grep -h "^step_moved_lsb" $(BUILD)/signoff/step.sim.chain/spec/chain/tt/command.log
 
 # each block's shortest bench at the crossed corners
 CROSSED_BENCHES := bootsw cdac1 cmp1 cmp2 cdac2 resamp
