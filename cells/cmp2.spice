@@ -17,26 +17,30 @@ xmfbn enfb enl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmfbp enfb enl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmholdn enfb clkd enx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; closed while clk high
 xmholdp enfb clkb enx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnand1 ckb clk nandx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; clk AND latched en
-xmnand2 nandx enl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmnand3 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmnand4 ckb enl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmckn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 15 fF of tail and precharge gates
-xmckp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnand1 ckb clk nandx vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; clk AND latched en
+xmnand2 nandx enl vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmnand3 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmnand4 ckb enl vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmckn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; tail, precharge and output gates, and about 20 fF of wiring when drawn
+xmckp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * INPUT PAIR AND TAIL
 * With a hard tail switch the pair would enter with about 1 V of overdrive at 1.6 V
 * common mode, its integration gain near 1, and the latch mismatch would come through.
-xmin1 xa inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=25.16 ; strong against the tail: small overdrive at 1.6 V
-xmin2 xb inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=6.58 ps=25.16
-xmtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak: sets the current, tail node rises
+xmin1 xa inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.45 nf=2 ad=1.74 as=3.48 pd=6.58 ps=25.16 ; 5.4 um2: a larger pair costs energy, the tail node charging through it in every reset
+xmin2 xb inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.45 nf=2 ad=1.74 as=3.48 pd=6.58 ps=25.16
+* A weaker tail (0.42/0.3) keeps more gain at 1.6 V and takes a third off the
+* offset there, but decides in 2.9 ns at slow once drawn.
+xmtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak: sets the current, tail node rises
 
 * REGENERATIVE LATCH
-* la falls first when inp is above inn
-xmlan la lb xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long: its offset is divided only by the pair's gain
-xmlbn lb la xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlap la lb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to the NMOS
-xmlbp lb la vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* la falls first when inp is above inn. At 1.6 V common mode the pair's drains reach
+* triode soon after the latch NMOS turn on, so their offset is divided by less gain
+* than at 1.1 V. Low-threshold NMOS turn on earlier, while the pair still has gain.
+xmlan la lb xa vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmlbn lb la xb vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmlap la lb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; off until the NMOS decide, little offset
+xmlbp lb la vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * PRECHARGE
 * all four internal nodes, so no decision leaves a memory
@@ -65,27 +69,4 @@ xmoutnr outn ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmoutnp outnx lb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoutnc outn ckb outnx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE LOADS
-cw_inp inp vss 3f ; 30 um
-cw_inn inn vss 3f ; 30 um
-cw_clk clk vss 4f ; 40 um
-cw_en en vss 4f ; 40 um
-cw_outp outp vss 2f ; 20 um
-cw_outn outn vss 2f ; 20 um
-cw_clkb clkb vss 1f ; 10 um
-cw_clkd clkd vss 1f ; 10 um
-cw_enb enb vss 0.5f ; 5 um
-cw_enx enx vss 0.5f ; 5 um
-cw_enl enl vss 1f ; 10 um
-cw_enfb enfb vss 0.5f ; 5 um
-cw_nandx nandx vss 0.2f ; 2 um
-cw_ckb ckb vss 1f ; 10 um
-cw_ck ck vss 3f ; 30 um
-cw_tail tail vss 1.5f ; 15 um
-cw_xa xa vss 1.5f ; 15 um
-cw_xb xb vss 1.5f ; 15 um
-cw_la la vss 2f ; 20 um
-cw_lb lb vss 2f ; 20 um
-cw_outpx outpx vss 0.5f ; 5 um, across to the other stack
-cw_outnx outnx vss 0.5f ; 5 um
 .ends cmp2
