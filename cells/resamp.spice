@@ -15,9 +15,11 @@ xmtail sw vbn vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90
 xmsw tail go sw vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; integration switch
 
 * INPUT PAIR AND CASCODES
-* the pair's current density is copied by the detector's two devices
-xmin1 d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; input pair
-xmin2 d2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the pair's current density is copied by the detector's two devices; its
+* area sets the input offset (1.4 mV sigma), and W/L stays near 66 so the
+* tail current and gm/Id stay those of the first cut
+xmin1 d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.68 ad=13.05 as=13.05 pd=90.58 ps=90.58  ; input pair, ten segments drawn
+xmin2 d2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.68 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xmc1 outn vc d1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; cascode
 xmc2 outp vc d2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -36,19 +38,19 @@ xmeq outp amp outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * it trips when x falls below the gate voltage at which md carries the
 * load's current. vb - trip is the difference of two gate voltages of the
 * input device at two current densities, so it follows 1/(gm/Id).
-xcs1 outp x sky130_fd_pr__cap_mim_m3_1 w=3 l=3  ; common-mode sense
-xcs2 outn x sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs1 outp x sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; common-mode sense, large against the wiring on x
+xcs2 outn x sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmpb vb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1x
 xmb vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; high density replica
 xmrn x ampb vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; x reset while amp low
 xmrp x amp vb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmd dtn x vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; low density replica
-xmpdl dtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2x load
-xmdoff dtn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; tripped when en low
+xmd dtn x vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.68 ad=0.754 as=0.754 pd=5.78 ps=5.78  ; low density replica, the pair's length
+xmpdl dtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.6 ad=0.7 as=0.7 pd=5.38 ps=5.38  ; 2x load, short to keep dtn light
+xmdoff dtn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; tripped when en low
 
 * STOP LOGIC
-xmi1n s1 dtn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; s1 high until the trip
-xmi1p s1 dtn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi1n s1 dtn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; s1 high until the trip, threshold skewed low
+xmi1p s1 dtn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn1 gob amp nx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; amp NAND s1
 xmn2 nx s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmn3 gob amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -59,31 +61,4 @@ xmabn ampb amp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xmabp ampb amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmebn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; en inverter
 xmebp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* WIRE LOADS
-cw_inp inp vss 2f  ; 20 um
-cw_inn inn vss 2f  ; 20 um
-cw_outp outp vss 5f  ; 50 um to cdac2
-cw_outn outn vss 5f  ; 50 um to cdac2
-cw_amp amp vss 3f  ; 30 um
-cw_en en vss 2f  ; 20 um
-cw_vcm vcm vss 2f  ; 20 um
-cw_nref nref vss 0.5f  ; 5 um
-cw_vbp vbp vss 3f  ; 30 um
-cw_vbn vbn vss 2f  ; 20 um
-cw_sw sw vss 1f  ; 10 um
-cw_tail tail vss 1f  ; 10 um
-cw_d1 d1 vss 1f  ; 10 um
-cw_d2 d2 vss 1f  ; 10 um
-cw_vc vc vss 2f  ; 20 um
-cw_vcm2 vcm2 vss 0.5f  ; 5 um
-cw_vb vb vss 1f  ; 10 um
-cw_x x vss 1f  ; 10 um
-cw_dtn dtn vss 1f  ; 10 um
-cw_s1 s1 vss 1f  ; 10 um
-cw_nx nx vss 0.5f  ; 5 um
-cw_gob gob vss 1f  ; 10 um
-cw_go go vss 2f  ; 20 um
-cw_ampb ampb vss 1f  ; 10 um
-cw_enb enb vss 1f  ; 10 um
 .ends resamp
