@@ -63,7 +63,7 @@ step-check: all
 	grep -h "^step_moved_lsb" $(BUILD)/signoff/step.sim.chain/spec/chain/tt/command.log
 
 # each block's shortest bench at the crossed corners
-CROSSED_BENCHES := bootsw cdac1 cmp1 cmp2 cdac2 resamp
+CROSSED_BENCHES := bootsw cdac1 cmp1 cmp2 cdac2 resampamp
 
 crossed: all
 	mkdir -p $(BUILD)/crossed

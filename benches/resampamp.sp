@@ -1,12 +1,17 @@
-resamp amplify time and gain into a plain load
+resamp amplify time and gain into the stage-2 array's capacitance
 .param vid=10m
 vdd vdd 0 {vdd}
 
 * INPUTS
 vcm_src vcm_src 0 0.9
 rcm vcm_src vcm 10
-vip inp 0 {0.9 + vid/2}
-vin inn 0 {0.9 - vid/2}
+* 200 ohm into about 2.9 pF of MIM a side, standing for the stage-1 top plates
+vip inps 0 {0.9 + vid/2}
+vin inns 0 {0.9 - vid/2}
+rinp inps inp 200
+rinn inns inn 200
+xtopp inp 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xtopn inn 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * CONTROLS
 * amp rises after 10 ns of precharge, edges of 100 ps
@@ -14,10 +19,10 @@ vamp amp 0 pwl(0 0 10n 0 10.1n {vdd})
 ven en 0 {vdd}
 
 * DEVICE AND LOAD
-* 1.3 pF a side stands for the stage-2 array and its sampling switches
+* 1.3 pF of MIM a side stands for the stage-2 array and its sampling switches
 xdut inp inn outp outn amp en vcm vdd 0 resamp
-cloadp outp 0 1.3p
-cloadn outn 0 1.3p
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 .save v(outp) v(outn) v(amp) v(xdut.go) v(vdd)
 .tran 20p 24n
