@@ -20,8 +20,12 @@ rsp step_p sin_p 200
 rsn step_n sin_n 200
 xsp sin_p sout_p trk en vdd 0 bootsw
 xsn sin_n sout_n trk en vdd 0 bootsw
-csp sout_p vcm 1.25p
-csn sout_n vcm 1.25p
+* one side of cdac1: 32 units of 6.6 x 6.6 um as one plate, and 0.1 pF of
+* comparator and amplifier gates, switch junctions and top-plate wiring
+xcsp sout_p vcm sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcsn sout_n vcm sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+cpp sout_p vcm 0.1p
+cpn sout_n vcm 0.1p
 
 * DISTORTION PAIR
 * -1 dBFS at 15/32 of 10 MS/s, coherent over 32 samples
@@ -31,19 +35,22 @@ rdp dist_p din_p 200
 rdn dist_n din_n 200
 xdp din_p dout_p trk en vdd 0 bootsw
 xdn din_n dout_n trk en vdd 0 bootsw
-cdp dout_p vcm 1.25p
-cdn dout_n vcm 1.25p
+xcdp dout_p vcm sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcdn dout_n vcm sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+cpdp dout_p vcm 0.1p
+cpdn dout_n vcm 0.1p
 
 * ISOLATION
 vip iso_src 0 sin(0.9 0.3565 5meg 0 0 0)
 rip iso_src iso_in 200
 xip iso_in iso_out trk en_low vdd 0 bootsw
-cip iso_out vcm 1.25p
+xcip iso_out vcm sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+cpip iso_out vcm 0.1p
 
 .save v(trk) v(sin_p) v(sin_n) v(sout_p) v(sout_n) v(step_p) v(step_n)
 .save v(dout_p) v(dout_n) v(iso_out) v(iso_in)
 .save v(xdp.gate) v(xdp.boot_top) v(xdp.boot_bottom) v(xdp.pgate) v(xdp.discharge) v(din_p) v(xdp.phase_on)
-.save v(xdp.phase_off) v(vdd)
+.save v(xdp.phase_off) v(xdp.phase_late) v(vdd)
 .ic v(iso_out)=0.9
 .tran 0.2n 3.23u
 .control
@@ -114,9 +121,13 @@ let s6 = late*abs(v(xdp.gate)-v(vdd))
 let s7 = late*abs(v(xdp.boot_top)-v(xdp.gate))
 let s8 = late*abs(v(vdd)-v(xdp.discharge))
 let s9 = late*abs(v(xdp.phase_on)-v(xdp.boot_bottom))
-let s10 = late*abs(v(xdp.phase_off)-v(xdp.boot_bottom))
+let s10 = late*abs(v(xdp.phase_late)-v(xdp.boot_bottom))
 let s11 = late*abs(v(xdp.phase_on)-v(xdp.pgate))
-let vlist = vector(11)*0
+let s12 = late*abs(v(xdp.phase_off)-v(xdp.discharge))
+let s13 = late*max(abs(v(xdp.phase_off)), abs(v(xdp.phase_off)-v(vdd)))
+let s14 = late*max(abs(v(xdp.phase_on)), abs(v(xdp.phase_on)-v(vdd)))
+let s15 = late*abs(v(xdp.phase_late))
+let vlist = vector(15)*0
 let vlist[10] = vecmax(s1)
 let vlist[0] = vecmax(s2)
 let vlist[1] = vecmax(s3)
@@ -128,6 +139,10 @@ let vlist[6] = vecmax(s8)
 let vlist[7] = vecmax(s9)
 let vlist[8] = vecmax(s10)
 let vlist[9] = vecmax(s11)
+let vlist[11] = vecmax(s12)
+let vlist[12] = vecmax(s13)
+let vlist[13] = vecmax(s14)
+let vlist[14] = vecmax(s15)
 let vgs_max_v = vecmax(vlist)
 let vgs_margin_v = v(vdd)[0] - vgs_max_v
 print vgs_max_v vgs_margin_v

@@ -1,5 +1,6 @@
 cdac1 alpha, vcm switch, settling and read-back
 vdd vdd 0 {vdd}
+vdds vdds 0 {vdd}
 
 * REFERENCES
 vrp_src vrefp_ideal 0 1.35
@@ -21,27 +22,27 @@ rinn inn_src inn 200
 * Prelude: rst1 low from 2 to 10 ns, frc1 high from 4 to 8 ns with ptr1 = 10101,
 * so that every driver sets and every vcm gate boosts once before the conversion.
 vclk clk_src 0 pulse(0 {vdd} 1.25n 100p 100p 3.025n 6.25n)
-xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xbclk clk_src 0 0 vdds vdds clk sky130_fd_sc_hd__buf_2
 vtrk trk_src 0 pwl(0 0 16.875n 0 16.975n {vdd} 41.875n {vdd} 41.975n 0)
-xbtrk trk_src 0 0 vdd vdd trk sky130_fd_sc_hd__buf_2
+xbtrk trk_src 0 0 vdds vdds trk sky130_fd_sc_hd__buf_2
 ven en_src 0 {vdd}
-xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xben en_src 0 0 vdds vdds en sky130_fd_sc_hd__buf_2
 vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd} 40.25n {vdd} 40.35n 0 96.5n 0 96.6n {vdd})
-xbrst rst_src 0 0 vdd vdd rst1 sky130_fd_sc_hd__buf_2
+xbrst rst_src 0 0 vdds vdds rst1 sky130_fd_sc_hd__buf_2
 vfrc frc_src 0 pwl(0 0 4n 0 4.1n {vdd} 8n {vdd} 8.1n 0)
-xbfrc frc_src 0 0 vdd vdd frc1 sky130_fd_sc_hd__buf_2
+xbfrc frc_src 0 0 vdds vdds frc1 sky130_fd_sc_hd__buf_2
 vcal cal_src 0 0
-xbcal cal_src 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+xbcal cal_src 0 0 vdds vdds cal sky130_fd_sc_hd__buf_2
 vp4 p4_src 0 pwl(0 0 1n 0 1.1n {vdd} 9n {vdd} 9.1n 0 40.25n 0 40.35n {vdd} 46.5n {vdd} 46.6n 0)
 vp3 p3_src 0 pwl(0 0 46.5n 0 46.6n {vdd} 52.75n {vdd} 52.85n 0)
 vp2 p2_src 0 pwl(0 0 1n 0 1.1n {vdd} 9n {vdd} 9.1n 0 52.75n 0 52.85n {vdd} 59n {vdd} 59.1n 0)
 vp1 p1_src 0 pwl(0 0 59n 0 59.1n {vdd} 65.25n {vdd} 65.35n 0)
 vp0 p0_src 0 pwl(0 0 1n 0 1.1n {vdd} 9n {vdd} 9.1n 0 65.25n 0 65.35n {vdd} 71.5n {vdd} 71.6n 0)
-xbp4 p4_src 0 0 vdd vdd ptr1_4 sky130_fd_sc_hd__buf_2
-xbp3 p3_src 0 0 vdd vdd ptr1_3 sky130_fd_sc_hd__buf_2
-xbp2 p2_src 0 0 vdd vdd ptr1_2 sky130_fd_sc_hd__buf_2
-xbp1 p1_src 0 0 vdd vdd ptr1_1 sky130_fd_sc_hd__buf_2
-xbp0 p0_src 0 0 vdd vdd ptr1_0 sky130_fd_sc_hd__buf_2
+xbp4 p4_src 0 0 vdds vdds ptr1_4 sky130_fd_sc_hd__buf_2
+xbp3 p3_src 0 0 vdds vdds ptr1_3 sky130_fd_sc_hd__buf_2
+xbp2 p2_src 0 0 vdds vdds ptr1_2 sky130_fd_sc_hd__buf_2
+xbp1 p1_src 0 0 vdds vdds ptr1_1 sky130_fd_sc_hd__buf_2
+xbp0 p0_src 0 0 vdds vdds ptr1_0 sky130_fd_sc_hd__buf_2
 
 * DECISIONS
 * return-to-zero pulses 1.5 ns into the high halves of c4..c8: up, down, down, up, up
@@ -49,12 +50,13 @@ vdp dp_src 0 pwl(0 0 46.5n 0 46.6n {vdd} 48.4n {vdd} 48.5n 0
 + 65.25n 0 65.35n {vdd} 67.15n {vdd} 67.25n 0 71.5n 0 71.6n {vdd} 73.4n {vdd} 73.5n 0)
 vdn dn_src 0 pwl(0 0 52.75n 0 52.85n {vdd} 54.65n {vdd} 54.75n 0
 + 59n 0 59.1n {vdd} 60.9n {vdd} 61n 0)
-xbdp dp_src 0 0 vdd vdd dp sky130_fd_sc_hd__buf_2
-xbdn dn_src 0 0 vdd vdd dn sky130_fd_sc_hd__buf_2
+xbdp dp_src 0 0 vdds vdds dp sky130_fd_sc_hd__buf_2
+xbdn dn_src 0 0 vdds vdds dn sky130_fd_sc_hd__buf_2
 
 * SAMPLERS AND LOADS
-xsp inp topp trk en vdd 0 bootsw
-xsn inn topn trk en vdd 0 bootsw
+* samplers on their own supply, so that vdd feeds cdac1 alone
+xsp inp topp trk en vdds 0 bootsw
+xsn inn topn trk en vdds 0 bootsw
 * cmp1 input gates 15 fF and amplifier input gates 40 fF a side, as plain capacitors
 cload_p topp 0 55f
 cload_n topn 0 55f
@@ -64,14 +66,15 @@ xdut topp topn clk ptr1_4 ptr1_3 ptr1_2 ptr1_1 ptr1_0 dp dn q1_4 q1_3 q1_2 q1_1 
 
 * VCM SWITCH PROBE
 * copy of the smallest driver with 10 uA forced into its bottom plate
-xprobe probe_p probe_n clk ptr1_0 dp dn probe_q rst1 frc1 vrefp vcm vrefn vdd 0 cdac_bit sw=1
+xprobe probe_p probe_n clk ptr1_0 dp dn probe_q rst1 frc1 vrefp vcm vrefn vdds 0 cdac_bit sw=2.7
 iprobe 0 probe_p 10u
-cprobe_p probe_p 0 35f
-cprobe_n probe_n 0 35f
+cprobe_p probe_p 0 95f
+cprobe_n probe_n 0 95f
 
 .save v(topp) v(topn) v(dp) v(dn) v(q1_4) v(q1_3) v(q1_2) v(q1_1) v(q1_0) v(probe_p) v(vcm)
 .save v(vrefp) v(vrefn) v(xdut.xbit0.vcm_gate) v(xdut.xbit4.vcm_gate) v(clk) v(trk)
-.tran 0.1n 100n
+.save i(vdd) i(vrp_src) i(vcm_src) i(vrn_src) v(vdd)
+.tran 0.1n 104n
 .control
 run
 let vd = v(topp) - v(topn)
@@ -99,21 +102,25 @@ meas tran vrp_end find v(vrefp) at=95n
 meas tran vrn_end find v(vrefn) at=95n
 let unit_step = (vrp_end - vrn_end)/32
 let alpha = (v_sampled - v_end)/(7*unit_step)
-let cp1_ff = 32*2*4.15*4.15*(1/alpha - 1)
+let cp1_ff = 32*2*6.75*6.75*(1/alpha - 1)
 let lsb = 1.8*alpha/1024
 print alpha cp1_ff
 
 * SETTLING
-* 8-unit step: bit 3 down in c5; last step: bit 0 up in c8
+* 16-unit step: bit 4 up in c4; 8-unit step: bit 3 down in c5; last step: bit 0 up in c8
+meas tran t_step16 when v(dp)=0.9 rise=1
 meas tran t_step8 when v(dn)=0.9 rise=1
 meas tran t_last when v(dp)=0.9 rise=3
+let t16 = t_step16 + 2.5n
 let t8 = t_step8 + 2.5n
 let tl = t_last + 2.5n
+meas tran v16 find vd at=t16
 meas tran v8 find vd at=t8
 meas tran vl find vd at=tl
+let settle16_lsb = abs(v16 - (v_sampled - 16*alpha*unit_step))/lsb
 let settle8_lsb = abs(v8 - (v_sampled - 8*alpha*unit_step))/lsb
 let settle_last_lsb = abs(vl - v_end)/lsb
-print settle8_lsb settle_last_lsb
+print settle16_lsb settle8_lsb settle_last_lsb
 
 * VCM SWITCH
 meas tran v_probe find v(probe_p) at=38n
@@ -122,5 +129,20 @@ let rvcm_ohm = (v_probe - v_cm)/10u
 meas tran vcm_gate_v find v(xdut.xbit0.vcm_gate) at=38n
 meas tran vcm_gate_end find v(xdut.xbit4.vcm_gate) at=99n
 print rvcm_ohm vcm_gate_v vcm_gate_end
+
+* POWER
+* conversion and return to vcm from 40 to 104 ns, the rest of the 100 ns period
+* at the idle rate of 25 to 40 ns (clock running, drivers in reset)
+meas tran q_dd integ i(vdd) from=40n to=104n
+meas tran q_rp integ i(vrp_src) from=40n to=104n
+meas tran q_cm integ i(vcm_src) from=40n to=104n
+meas tran q_rn integ i(vrn_src) from=40n to=104n
+meas tran q_idle integ i(vdd) from=25n to=40n
+let vdd_v = v(vdd)[0]
+let e_conv = -vdd_v*(q_dd + q_idle*36/15) - 1.35*q_rp - 0.9*q_cm - 0.45*q_rn
+let vdd_uw = -1e13*vdd_v*(q_dd + q_idle*36/15)
+let ref_uw = -1e13*(1.35*q_rp + 0.9*q_cm + 0.45*q_rn)
+let power_uw = 1e13*e_conv
+print vdd_uw ref_uw power_uw
 .endc
 .end
