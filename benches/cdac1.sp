@@ -57,9 +57,10 @@ xbdn dn_src 0 0 vdds vdds dn sky130_fd_sc_hd__buf_2
 * samplers on their own supply, so that vdd feeds cdac1 alone
 xsp inp topp trk en vdds 0 bootsw
 xsn inn topn trk en vdds 0 bootsw
-* cmp1 input gates 15 fF and amplifier input gates 40 fF a side, as plain capacitors
-cload_p topp 0 55f
-cload_n topn 0 55f
+* cmp1 disabled and the amplifier precharging, as during the stage-1 decisions, on the
+* stimulus supply so that their bias does not count in cdac1's power
+xload_cmp topp topn clk 0 load_cmp_p load_cmp_n vdds 0 cmp1
+xload_amp topp topn load_amp_p load_amp_n 0 vdds vcm vdds 0 resamp
 
 xdut topp topn clk ptr1_4 ptr1_3 ptr1_2 ptr1_1 ptr1_0 dp dn q1_4 q1_3 q1_2 q1_1 q1_0 rst1 frc1 cal
 + vrefp vcm vrefn vdd 0 cdac1

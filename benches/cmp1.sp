@@ -4,8 +4,7 @@ vdd vdd 0 {vdd}
 vstim vstim 0 {vdd}
 
 * INPUT
-* 200 ohm per side into the top-plate capacitance of cdac1
-* (plain 0.6 pF capacitors stand for the 32 units of each side)
+* 200 ohm per side into the top-plate capacitance of cdac1, one 2.9 pF MIM a side
 vcm vcmsrc 0 0.9
 rcm vcmsrc vcm 10
 epos inpsrc vcm vidsrc 0 0.5
@@ -13,8 +12,8 @@ eneg innsrc vcm vidsrc 0 -0.5
 vid vidsrc 0 pwl(0 {vid} 23n {vid} 23.1n {-vid}) ac 1
 rinp inpsrc inp 200
 rinn innsrc inn 200
-ctopp inp 0 0.6p
-ctopn inn 0 0.6p
+xctopp inp 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xctopn inn 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * CLOCK AND ENABLE
 * clk_bit for eight cycles, then stopped low as in power-down
@@ -63,8 +62,8 @@ empp mppsrc mcm mpprevious 0 0.5
 empn mpnsrc mcm mpprevious 0 -0.5
 rmpp mppsrc mpp 200
 rmpn mpnsrc mpn 200
-cmpp mpp 0 0.6p
-cmpn mpn 0 0.6p
+xcmpp mpp 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcmpn mpn 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xmemory_positive mpp mpn mclk men mpoutp mpoutn vddm 0 cmp1
 cmpoutp mpoutp 0 19f
 cmpoutn mpoutn 0 19f
@@ -74,8 +73,8 @@ emnp mnpsrc mcm mnprevious 0 0.5
 emnn mnnsrc mcm mnprevious 0 -0.5
 rmnp mnpsrc mnp 200
 rmnn mnnsrc mnn 200
-cmnp mnp 0 0.6p
-cmnn mnn 0 0.6p
+xcmnp mnp 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcmnn mnn 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xmemory_negative mnp mnn mclk men mnoutp mnoutn vddm 0 cmp1
 cmnoutp mnoutp 0 19f
 cmnoutn mnoutn 0 19f

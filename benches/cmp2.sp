@@ -4,16 +4,16 @@ vdd vdd 0 {vdd}
 vstim vstim 0 {vdd}
 
 * INPUT
-* 200 ohm per side into the top-plate capacitance of cdac2 (plain 0.5 pF
-* capacitors); common mode 1.1 V in cycles 2-3, 1.6 V in cycles 4-5
+* 200 ohm per side into the top-plate capacitance of cdac2 (a 0.5 pF MIM a
+* side); common mode 1.1 V in cycles 2-3, 1.6 V in cycles 4-5
 vic vicsrc 0 pwl(0 1.1 23n 1.1 23.1n 1.6)
 bpos inpsrc 0 v=v(vicsrc)+0.5*v(vidsrc)
 bneg innsrc 0 v=v(vicsrc)-0.5*v(vidsrc)
 vid vidsrc 0 pwl(0 {vid} 17n {vid} 17.1n {-vid} 23n {-vid} 23.1n {vid} 29n {vid} 29.1n {-vid}) ac 1
 rinp inpsrc inp 200
 rinn innsrc inn 200
-ctopp inp 0 0.5p
-ctopn inn 0 0.5p
+xctopp inp 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xctopn inn 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * CLOCK AND ENABLE
 * clk_bit for eight cycles, then stopped low as in power-down
@@ -66,8 +66,8 @@ empp mppsrc mcm mpprevious 0 0.5
 empn mpnsrc mcm mpprevious 0 -0.5
 rmpp mppsrc mpp 200
 rmpn mpnsrc mpn 200
-cmpp mpp 0 0.5p
-cmpn mpn 0 0.5p
+xcmpp mpp 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcmpn mpn 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmemory_positive mpp mpn mclk men mpoutp mpoutn vddm 0 cmp2
 cmpoutp mpoutp 0 25f
 cmpoutn mpoutn 0 25f
@@ -77,8 +77,8 @@ emnp mnpsrc mcm mnprevious 0 0.5
 emnn mnnsrc mcm mnprevious 0 -0.5
 rmnp mnpsrc mnp 200
 rmnn mnnsrc mnn 200
-cmnp mnp 0 0.5p
-cmnn mnn 0 0.5p
+xcmnp mnp 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcmnn mnn 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmemory_negative mnp mnn mclk men mnoutp mnoutn vddm 0 cmp2
 cmnoutp mnoutp 0 25f
 cmnoutn mnoutn 0 25f
