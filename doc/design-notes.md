@@ -61,6 +61,24 @@ runs of the block decks on commit 5631710 at the corner named.
   overdrive at 1.6 V and the latch mismatch comes through (16.6 mV 3-sigma). A strong pair on a weak
   tail (12/0.3 on 0.5/0.15) leaves the pair little overdrive: 8.3 to 11.4 mV over 1.1 to 1.6 V,
   1.0 to 1.4 mV referred to the stage-1 input. Still above the 1 mV allotted, so it is open.
+- **cmp2 offset with its real source and load (row cmp2_offset).** At 1.6 V common mode the pair's
+  drains reach triode soon after the latch NMOS turn on, so a latch threshold shift is divided by a
+  gain of about 3.6 against 13.5 at 1.1 V (10 mV on one latch gate moves the offset by 2.79 mV at
+  1.6 V and 0.74 mV at 1.1 V). Four sizings were tried, each over 30 or 12 samples at tt on the
+  schematic, referred to the stage-1 input: the first cut gave -1.76 to +1.42 mV; a 12/0.6 pair
+  missed the 2 ns decision time at slow (2.07 ns); a 20/0.4 pair gave -1.35 to +1.17 mV and 2.03 ns;
+  a 12/0.45 pair with low-threshold latch NMOS and a 0.42/0.3 tail gave -1.16 to +1.03 mV but took
+  2.9 ns at slow once drawn. The kept design (12/0.45 pair, lvt latch NMOS, 1/0.15 tail) gives
+  -1.58 to +1.40 mV, so the row stays open.
+- **The drawn cmp2 always chose outn.** The ck track ran next to la only and coupled 2.5 fF more to
+  la than to lb, kicking la at each decision. The la/lb, xa/xb and outp/outn pairs now share track
+  slots, ck and ckb run equally far each side of the axis, and ckb reaches the axis on metal 4.
+- **The drawn cmp2 took 2.8 to 2.9 ns at slow.** The first wiring put 13 to 20 fF on la, lb, ck and
+  ckb against about 2 fF of estimated load. Shared slots, la/lb tracks beside their rows, a 1/0.15
+  tail, larger clock drivers and 3 um latch devices bring it to 1.92 ns at slow (extracted).
+- **The drawn cmp2 draws twice its schematic power**, 75.7 uW at tt (extracted) against 33.4 uW,
+  mostly from wiring on the clock gate and the core nets. It is over the comparators' 60 uW
+  allocation, which is a budget and not a row; a more compact core would recover it.
 - **Both comparators drew 63 uW at tt** after the NOR outputs were added. Two-finger pairs and a
   smaller cmp2 pair brought them to 57.7 uW against the 60 uW budget.
 
