@@ -6,7 +6,7 @@ RTL := rtl/bampipe_ctrl.sv
 COSIM := $(BUILD)/cosim/bampipe_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps lint synth-check cosim layout layout-png chain sine step-check crossed pytest test clean
+.PHONY: all deps lint synth-check cosim layout layout-png chain sine step-check crossed noise pytest test clean
 
 all: deps lint synth-check cosim layout
 
@@ -50,7 +50,8 @@ layout-png: layout
 # the main job: the whole converter at typical, its codes and figures
 chain: all
 	signoff sim signoff/bampipe.toml chain --corner tt
-	grep -h "^CODE\|^WEIGHT" $(BUILD)/signoff/bampipe.sim.chain/spec/chain/tt/chain.log
+	grep -h "^CODE\|^WEIGHT" $(BUILD)/signoff/bampipe.sim.chain/spec/chain/tt/wake.log \
+	  $(BUILD)/signoff/bampipe.sim.chain/spec/chain/tt/ramp.log
 
 sine: all
 	signoff sim signoff/bampipe.toml sine --corner tt
@@ -61,6 +62,11 @@ sine: all
 step-check: all
 	-CHAIN_MAX_STEP_NS=0.1 signoff sim signoff/sweeps/step.toml chain --corner tt
 	grep -h "^step_moved_lsb" $(BUILD)/signoff/step.sim.chain/spec/chain/tt/command.log
+
+# input noise of the amplifier and cmp2 at frozen bias points, for the reading-noise estimate
+noise: all
+	signoff sim signoff/sweeps/noise.toml noise_resamp
+	signoff sim signoff/sweeps/noise.toml noise_cmp2
 
 # each block's shortest bench at the crossed corners
 CROSSED_BENCHES := bootsw cdac1 cmp1 cmp2 cdac2 resampamp

@@ -93,29 +93,29 @@ part is not built yet stands in signoff/pending until that part lands.
      - CI cost: the chain took 28 to 37 minutes a corner, CI 39 minutes on 8 cores and about 200
        CPU-minutes
      - serious
-     - CI_FIX
+     - the chain split into a wake-up deck and a ramp deck run side by side, no figure dropped; CI still takes more than 150 CPU-minutes (pending row ci_cpu)
      - .ci/run prints wall and CPU time
    * - C2
      - Frame at fast 1.57 of 2 LSB, the first ramp code 1.6 LSB above the line of the others
      - moderate
-     - C2_FIX
+     - the chain prints the stage-1 and stage-2 codes behind each ramp code; with the ramp deck's first level held from reset and the larger stage-1 array the first code is in line with the others (design notes)
      - row frame at every corner on the extracted cells; design notes
    * - C3
      - smp2 switch drop: the detector senses the amplifier side, 0.23 V away from the cdac2 top
        plate at tt
      - moderate
-     - C3_FIX
+     - kept on numbers: the switch drop takes a large share of the detector's step, but both residue rows hold on the extracted amplifier; a wider switch or top-plate sensing would need the gain plan redone (design notes)
      - rows residue_gain and residue_nonlin on the extracted amplifier; resamp prints
        switch_drop_v
    * - C4
      - Loop decks at 0.5 ns maximum step, never compared with a finer step
      - moderate
-     - C4_FIX
+     - make step-check runs the ramp deck at 0.1 ns beside 0.5 ns: all eight codes equal at tt
      - make step-check; design notes
    * - C5
      - Sampler gate stress about 0.11 V over vdd at turn-on
      - moderate
-     - C5_FIX
+     - eight recorded attempts, best -0.035 V at tt; each fix moved the peak to another node, and the row stays open (pending)
      - row sampler_stress
    * - C6
      - vcm_booster was a second block inside cdac_bit.spice
@@ -126,7 +126,7 @@ part is not built yet stands in signoff/pending until that part lands.
      - The stage-2 range rule had no figure; no deck for the amplifier's or cmp2's offset
      - serious
      - mismatch decks for both offsets and a range margin from simulated figures
-     - rows cmp2_offset, resamp_offset and stage2_range
+     - rows cmp2_offset (open, pending), resamp_offset and stage2_range
    * - C8
      - Offset decks fed from plain capacitors and loaded by stand-ins
      - moderate
@@ -135,7 +135,7 @@ part is not built yet stands in signoff/pending until that part lands.
    * - C9
      - DNL rests on cdac1 mismatch and the weight's reading noise
      - serious
-     - C9_FIX
+     - cdac1 unit 6.6 x 6.6 um for 0.07 % sigma with wider switches and calibration short; reading noise estimated from .noise at 0.06 to 0.12 stage-2 code rms
      - design notes (noise estimate); model dnl over 20 draws a corner: not built yet (pending)
    * - C10
      - The combination does not fit one bit cycle at slow (slack -6.7 ns)

@@ -1,9 +1,10 @@
 # Design notes
 
-Each design failure met while building Bampipe, with its cause and the fix that was kept. Figures are
-from the schematic. A figure that describes a failure comes from the development run of the cell
-version before its fix, which was not committed; a figure after a fix comes from the `signoff sim`
-runs of the block decks on commit 5631710 at the corner named.
+Each design failure met while building Bampipe, with its cause and the fix that was kept. A figure that
+describes a failure comes from the development run of the cell version before its fix, which was not
+committed. Entries of the first cut give figures from the `signoff sim` runs of the block decks on
+commit 5631710 (schematic). Entries of the review of the first cut say which run and netlist each
+figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
 
 ## Whole converter and benches
 
@@ -34,6 +35,20 @@ runs of the block decks on commit 5631710 at the corner named.
   sampling edge (THD -52 dB). We now release the bottom pull-down two gate delays late, so the bottom
   plate stays grounded while the gate charges. The dip is 0.03 to 0.1 V; the worst gate-source still
   exceeds vdd by about 0.1 V for a few hundred ps at turn-on, which is open.
+- **Gate stress at turn-on (row sampler_stress, open).** The worst pair is now phase_on to pgate:
+  pgate is pulled 0.11 V below vss as the switch turns on (-0.108, -0.111 and -0.109 V of margin at
+  tt, slow and fast, bootsw deck on the 6.6 um array). Several booster devices sit at exactly vdd
+  across their gates when idle, so any edge kick of 10 to 100 mV reads as overstress. Eight attempts
+  at tt, margin and THD each: a weaker pgate pull-down (-0.090 V, -75.4 dB); NAND pull-downs at
+  l = 0.6 for a slower turn-on (-0.035 V, -74.0 dB); that with the top-gate PMOS at w = 2 (-0.123 V,
+  -92.4 dB); 20 fF of MIM from pgate to boot_bottom (-0.050 V, -80.2 dB); that with a 12 um bottom
+  pull-down (-0.051 V, -88.0 dB); that with the phase inverter doubled (-0.119 V, -91.6 dB); the
+  MIM with 9 fF on each phase node (-0.040 V, -76.5 dB); 9 fF on each phase node alone (-0.058 V,
+  -79.4 dB). Each fix moved the peak to another node. A repair needs the idle stress below vdd (for
+  example a slightly raised off level on the gate node), which is a redesign, so the cell is kept.
+- **The bootsw deck's 0.2 ns step moves its figures.** With a 20 ps step at tt the THD reads -87.6 dB
+  against -79.9 dB and the stress margin -0.083 V against -0.108 V. The deck keeps 0.2 ns, which
+  gives the worse figure of both.
 - **HD3 of -69 dBc at slow** with a 20 um switch and a 300 fF booster. A 40 um switch gave -91 dBc at
   slow but -65 dBc at fast and left alpha at 0.902. We kept a 30 um switch with a 14 x 14 um booster:
   HD3 -79 to -91 dBc over the corners (estimate from 32 held samples on a capacitor load).
@@ -46,8 +61,20 @@ runs of the block decks on commit 5631710 at the corner named.
 - **The next bit could take a stale decision.** The comparator's outputs return to zero a few hundred
   ps after clk falls, while the next pointer opens on that same edge. clk is in the set stack of the
   driver latches, so a bit is only set while clk is high.
-- The unit capacitor is 4 x 4 um (about 34 fF, Ctot1 about 1.1 pF a side): 3 x 3 um gave 0.19 LSB rms of
-  mismatch at the mid-scale step against the 0.15 LSB budget.
+- **cdac1 mismatch set the DNL at stage-1 boundaries.** A run of the combination arithmetic with units
+  of 4 x 4 um (0.11 % sigma) missed the 0.8 LSB bound in 1.3 % of draws. The unit is now 6.6 x 6.6 um
+  (91 fF, 0.07 % sigma at 0.47 %/sqrt(um2)), 2.92 pF a side at tt, and the bit switches and boosters
+  are about 2.7 times wider (sw 11, 5.5, 2.7, 2.7, 2.7), so the settling time constants stay. cdac1
+  now draws 35.6 uW at tt against 21.1 uW (cdac1 deck), 10.9 uW of it in the references, which is
+  most of the 40 uW that the plan allots to the CDACs and references.
+- **The calibration short lagged the larger array.** Its 0.84 um switch took about 12 ns at slow to
+  bring 3.3 pF to vcm, so the wake-up readings drifted (D2(15) read 81, 84, 86, 87) and the chain at
+  slow read W = 44 with calerr high (schematic, development cells). The short is now 2.5 um with a
+  booster of side 5.3 um and leaves 1 mV of a 0.2 V step after 12.5 ns at slow.
+- **The cdac1 deck counted 40 fF for the amplifier's input.** The drawn amplifier's larger pair shows
+  79 to 85 fF a side with amp low. The deck now loads the top plates with cmp1 (disabled) and the
+  amplifier (precharging) themselves, on the stimulus supply: alpha 0.939 at tt and 0.929 at fast
+  (Cp1 188 fF at tt).
 
 ## Comparators (cmp1, cmp2)
 
@@ -106,6 +133,89 @@ runs of the block decks on commit 5631710 at the corner named.
 - **The cdac2 deck read wrong at slow on its first conversion.** From the operating point the vcm
   switches' boosters are uncharged, so the bottom plates were not at vcm while sampling. The deck, like
   the converter's wake-up slot, lets every driver decide and reset once before it measures.
+
+- **Residue amplifier offset 18.8 mV 3-sigma (row resamp_offset).** The 10/0.15 lvt pair gave a
+  sigma of 6.1 mV over 30 samples, and each sample's offset scaled with 1/sqrt(WL) as the pair grew,
+  so the pair's threshold mismatch dominates. We scaled W and L together (W/L about 66, same tail
+  current) and gave the detector's low-density replica the pair's length, re-centring the gain with
+  its width. Attempts (resampofs deck, tt, schematic): 20/0.3 (sigma about 2.2 mV from 5 samples,
+  gain 11.4, stopped); 36/0.54 (5.38 mV 3-sigma, missed); 32/0.48 (6.1 mV after 15 samples,
+  stopped); 36/0.72 (0.86 times the 36/0.54 offsets, stopped); 45/0.675, kept, 4.31 mV. Extracted it
+  reads 4.25 mV 3-sigma.
+- **The drawn amplifier stopped late.** The first extraction gave 12.4 ns and a gain of 14.7 in the
+  amplifier's own deck against 5.9 ns and 9.8 on the schematic. The detector output dtn, pulled up by
+  about 4.5 uA, carried 26 fF of wiring, and every fF delayed the stop (10 fF less saved 2 ns);
+  wiring on x and go added about 1 ns each. dtn now runs only beside md, the replica's load is 2.4/0.6
+  in place of 4/1, the first stop inverter is skewed low and the sense capacitors are 5 x 5 um against
+  the wiring on x: 7.6 ns and a gain of 10.3 extracted in the same deck.
+- **Amplify time under mismatch.** Across the 30 extracted offset samples the amplify time reached
+  9.93 ns at tt (sigma 0.73 ns), from detector mismatch. The amplify_time row is judged at the
+  corners only, so this is a margin to watch, not a miss.
+- **The smp2 switch takes a large share of the detector's step (review case C3).** The resamp bench
+  prints switch_drop_v, the largest difference between an amplifier output and its cdac2 top plate
+  when the detector trips: 0.57 V at slow (first-cut amplifier, schematic), against a detector step
+  dVcm of about 0.5 V. The detector senses the amplifier side, which runs ahead of the top plates by
+  the integrating current times the switch resistance, so the gain falls with that product and
+  depends on the signal through the PMOS resistance. A wider switch or sensing on the top plates
+  would raise the gain by about half and need the detector's step and cdac2's span scaled again,
+  with a new layout. We keep the switch, because both residue rows hold on the extracted amplifier
+  (figures in the results table of the README); the stage-2 range row covers the gain spread.
+
+## Review of the first cut: converter and benches
+
+- **CI took 39 minutes, the chain 28 to 37 minutes a corner (review case C1).** The chain is now two
+  decks run side by side: a wake-up deck (held in power-down from reset, released at 250 ns, a DC
+  input until 23 periods after release, and the active power over ten normal conversions) and a
+  ramp deck (a wake-up from reset, eight ramp points from period 14, then power-down with clocks
+  running, whose idle current is averaged over periods 24 to 28). No figure was dropped: pd_ua now
+  follows a full ramp of conversions and unknown_bits counts both power-down windows. The split
+  halves the wall time of the longest deck but adds about 40 % of active periods, because each deck
+  has its own wake-up. A 400 ns stretch of the chain takes about 5,500 time points, a fifth of them
+  rejected, at about four Newton iterations each; the time points sit at clock and logic edges, so a
+  1 ns step limit in place of 0.5 ns saved nothing, and trtol made no difference there. With the
+  larger array, the drawn cells and three mismatch rows on real loads, CI takes more CPU than the
+  150 CPU-minutes aimed at (pending row ci_cpu, with the figure from .ci/run).
+- **The simulation step (review case C4).** `make step-check` runs the ramp deck at 0.1 ns and at
+  0.5 ns maximum step on the same cells. At tt all eight codes were equal (46, 179, 312, 445, 579,
+  712, 845, 978; step_moved_lsb 0), on the cells as they stood during this round (6.6 um cdac1
+  units, amplifier and cmp2 before their final sizes, schematic).
+- **Stage-2 range (review case C7).** The chain prints range_margin_mv: the residue that stage 2
+  holds, 63.5 codes at 25 % more than the corner's own gain, less half a stage-1 step and the RSS of
+  the 3-sigma bounds of cmp1_offset (8 mV), resamp_offset (5 mV), cmp2_offset (1 mV) and the 4 LSB
+  bound of stage1_step_settling, in mV at the amplifier input. It takes the wake-up weight W, which
+  is the simulated ratio of one stage-1 step to one stage-2 code, and the smallest alpha that
+  stage1_alpha allows. The 25 % is applied to the corner's gain, not to the typical gain, which
+  counts the corner's own deviation twice; the figure is therefore a bound, not an estimate.
+- **Wake-up reading noise (review case C9), an estimate.** `make noise` runs .noise on the amplifier
+  with its integration frozen (tail switch held on, outputs held half way down the detector's step)
+  and on cmp2 at the start of its evaluation (latch nodes held at vdd), each referred to its input.
+  The white density is integrated over the integration window, 1/(2T): the amplify time for the
+  amplifier and the time from ck to the latch's turn-on for cmp2. At tt (extracted cells) that is
+  5.73 nV/rtHz over 7.8 ns, 46 uV, for the amplifier and 8.36 nV/rtHz over 434 ps, 284 uV at cmp2's
+  input or 34 uV at the stage-1 input, for cmp2. The calibration short's release freezes
+  sqrt(2kT/C) of 52 uV on 3.1 pF a side, and smp2's opening about 10 uV referred to the stage-1 input.
+  Their RSS is 78 uV at tt, 63 uV at slow and 95 uV at fast, or 0.09, 0.06 and 0.12 stage-2 code rms
+  with W of 63, 52 and 67: under the 0.15 code rms that the DNL budget allows. Flicker noise is left
+  out, since the readings are taken within a microsecond.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI (`make crossed`) at eight crossings of the
+specified ranges beyond tt, slow and fast: ss at 105 C and 1.62 V, ss at -40 C and 1.98 V, ff at
+105 C and 1.62 V, ff at -40 C and 1.98 V, ss transistors with low passives, ff transistors with high
+passives, and sf and fs at -40 C and 1.62 V. The cells are those of this round (drawn amplifier and
+cmp2 extracted).
+
+- cmp1, cdac2 and the amplifier's own deck hold every row at every crossing. The amplifier's gain in
+  its own deck spans 9.4 (ff, high passives) to 13.4 (ss, low passives) against 10.6 at tt, and its
+  amplify time reaches 9.5 ns at ss, 105 C.
+- cdac1 holds every row; the 8-unit step's error reaches 3.1 LSB of 4 at ss, -40 C, 1.98 V.
+- bootsw misses its distortion row at ff with high passives (-69.5 dB against -70 dB, an estimate on a
+  capacitor load with the deck's 0.2 ns step, which reads the worse figure), and its gate stress
+  margin reaches -0.18 V at ss, 105 C. Both are listed in signoff/pending.
+- cmp2 (extracted) gives no decision for a 1 mV input at 1.6 V common mode with a 1.62 V supply at
+  105 C (ss and ff). At that supply the stage-2 common mode stays near vdd less the detector's step,
+  about 1.1 V, so the 1.6 V point lies outside its operating range there; listed all the same.
 
 ## Simulation accuracy
 
