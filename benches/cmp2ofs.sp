@@ -27,7 +27,7 @@ xcp3 inp b3p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
 xcp2 inp b2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
 xcp1 inp b1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcpu inp vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcps inp vcm sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xcps inp vcm sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
 xcn6 inn b6n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=32
 xcn5 inn b5n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
 xcn4 inn b4n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
@@ -35,7 +35,7 @@ xcn3 inn b3n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
 xcn2 inn b2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
 xcn1 inn b1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcnu inn vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcns inn vcm sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xcns inn vcm sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
 
 * CLOCK, ENABLE AND DRIVER CONTROLS
 * one decision from a clean precharge; the drivers leave reset before it and

@@ -113,7 +113,7 @@ xcp2_0 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_1 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp1_0 t2p b1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcpu t2p vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; fixed unit
-xcps t2p vcm sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5  ; span, about 53 units: W near 62 with the drawn amplifier
+xcps t2p vcm sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25  ; span, about 74 units
 * half unit as two in series; the lower one is 10% larger to make up for the
 * middle node's parasitic (switch junction and wire, about 0.7 fF)
 xcpd1 t2p dmp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -188,7 +188,7 @@ xcn2_0 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn2_1 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn1_0 t2n b1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcnu t2n vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; fixed unit
-xcns t2n vcm sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5  ; span, about 53 units: W near 62 with the drawn amplifier
+xcns t2n vcm sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25  ; span, about 74 units
 xcnd1 t2n dmn sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; half unit as two in series
 xcnd2 dmn dbn sky130_fd_pr__cap_mim_m3_1 w=2 l=2.2
 xmndr dmn smp2 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; middle reset

@@ -126,10 +126,19 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   0.753 code at tt in the cdac2 deck, from the first conversion on.
 - **The quarter step was 4.6% short** from about 0.7 fF on the middle node. The lower unit of each
   series pair is 2 x 2.2 um, which makes up for it.
-- **The span capacitor tracks the units only at nominal.** It is one 17.25 um square against 2 x 2 um
-  units, and the kit's MIM edge term moves their ratio with the capacitance corner: q is 6.68 mV at tt,
-  7.12 at slow and 6.37 at fast. The wake-up weight absorbs it and the range still holds the residue, so
-  it is kept for now.
+- **The span capacitor tracks the units only at nominal.** It is one square against 2 x 2 um units,
+  and the kit's MIM edge term moves their ratio with the capacitance corner (q 6.68 mV at tt, 7.12 at
+  slow and 6.37 at fast with the first 17.25 um square). The wake-up weight absorbs it, so it is kept.
+- **Stage 2 does not hold the residue at 25 % more gain with the drawn amplifier (row stage2_range,
+  open).** In the chain with the drawn cells, W reads 71.75 at tt, 60.25 at slow and 76.25 at fast:
+  the drawn amplifier's gain in the converter is about 9 against 8 for the first-cut schematic. The
+  stage-2 range margin is then -0.87 mV at tt and -2.99 mV at fast (+5.97 mV at slow). One attempt:
+  a 14.5 um span raised q to 7.74 mV at tt, 7.95 at slow and 7.43 at fast (cdac2 deck) and brought
+  the margins to +1.24 mV at fast and +4.6 mV at slow (W 67.75 and 62.25, chain decks of an
+  interrupted CI run), but the lighter load raised the amplifier's small-signal gain at slow to 10.5
+  against 9.5 at tt and took residue_nonlin to 1.57 % at slow (resamp bench, extracted). The gain
+  moves with the load because of the smp2 switch drop (below), so the span and the switch have to be
+  sized together. The 17.25 um span is kept and the row stays open.
 - **The cdac2 deck read wrong at slow on its first conversion.** From the operating point the vcm
   switches' boosters are uncharged, so the bottom plates were not at vcm while sampling. The deck, like
   the converter's wake-up slot, lets every driver decide and reset once before it measures.
@@ -153,13 +162,16 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   corners only, so this is a margin to watch, not a miss.
 - **The smp2 switch takes a large share of the detector's step (review case C3).** The resamp bench
   prints switch_drop_v, the largest difference between an amplifier output and its cdac2 top plate
-  when the detector trips: 0.57 V at slow (first-cut amplifier, schematic), against a detector step
-  dVcm of about 0.5 V. The detector senses the amplifier side, which runs ahead of the top plates by
-  the integrating current times the switch resistance, so the gain falls with that product and
-  depends on the signal through the PMOS resistance. A wider switch or sensing on the top plates
-  would raise the gain by about half and need the detector's step and cdac2's span scaled again,
-  with a new layout. We keep the switch, because both residue rows hold on the extracted amplifier
-  (figures in the results table of the README); the stage-2 range row covers the gain spread.
+  when the detector trips. With the drawn amplifier it reads 0.30 V at tt, 0.53 V at slow and 0.13 V
+  at fast, against a detector step dVcm of about 0.5 V (resamp bench of an interrupted CI run on the
+  cells of commit 9cfbd52, extracted). The detector senses the amplifier side, which runs ahead of
+  the top plates by the integrating current times the switch resistance, so the gain falls with that
+  product and depends on the signal through the PMOS resistance. The nonlinearity it leaves is 0.47,
+  0.93 and 0.15 % of the stage-2 full scale at tt, slow and fast: 0.07 % of margin at slow. A wider
+  switch or sensing on the top plates would raise the gain by up to half and need the detector's step
+  and cdac2's span scaled again, with a new layout. We keep the switch for now, since both residue
+  rows hold on the extracted amplifier; the thin margin at slow and the open stage2_range row make
+  it the first item of the next amplifier revision.
 
 ## Review of the first cut: converter and benches
 
