@@ -81,9 +81,16 @@ crossed: all
 pytest:
 	python3 -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed in turn
 test: all pytest
 	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > $(BUILD)/$$name.signoff.log 2>&1; echo $$? > $(BUILD)/$$name.status; } & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(BUILD)/$$name.signoff.log; \
+	  [ "$$(cat $(BUILD)/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

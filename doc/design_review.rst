@@ -126,7 +126,7 @@ part is not built yet stands in signoff/pending until that part lands.
      - The stage-2 range rule had no figure; no deck for the amplifier's or cmp2's offset
      - serious
      - mismatch decks for both offsets and a range margin from simulated figures
-     - rows cmp2_offset (open, pending), resamp_offset and stage2_range
+     - rows cmp2_offset (open, pending), resamp_offset and stage2_range (open, pending)
    * - C8
      - Offset decks fed from plain capacitors and loaded by stand-ins
      - moderate
