@@ -98,7 +98,7 @@ part is not built yet stands in signoff/pending until that part lands.
    * - C2
      - Frame at fast 1.57 of 2 LSB, the first ramp code 1.6 LSB above the line of the others
      - moderate
-     - the chain prints the stage-1 and stage-2 codes behind each ramp code; with the ramp deck's first level held from reset and the larger stage-1 array the first code is in line with the others (design notes)
+     - the chain prints the stage-1 and stage-2 codes behind each ramp code; with the ramp deck's first level held from reset and the larger stage-1 array the first code is in line; the largest step now sits at the stage-1 MSB, whose cause is not found (design notes)
      - row frame at every corner on the extracted cells; design notes
    * - C3
      - smp2 switch drop: the detector senses the amplifier side, 0.23 V away from the cdac2 top

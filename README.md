@@ -24,7 +24,75 @@ bampipe_ctrl (SystemVerilog): pointers, enables, amp, smp2, dither, wake-up weig
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The residue amplifier (resamp, with its detector and bias) and the stage-2 comparator (cmp2) are drawn
+in Magic and simulated as their extracted netlists wherever they appear; every other block is its
+schematic with estimated wire loads. Converter figures come from `signoff sim signoff/bampipe.toml
+chain` and `sine` on commit 513629c; block and mismatch figures from the same cells (commit 9cfbd52,
+whose cells and benches are those of 513629c) in an interrupted `.ci/run`, and from the development runs
+named in the design notes where marked. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and
+fast (ff, 1.98 V, 105 C).
+
+| row | limit | tt | slow | fast | netlists | bench |
+|---|---|---|---|---|---|---|
+| wake-up, conversions to the first valid code | <= 16 | 13 | 13 | 13 | drawn cells extracted | chain |
+| frame, 8-point ramp from the end-point line | <= 2 LSB | 0.71 | 1.43 | 1.71 | drawn cells extracted | chain |
+| function, ramp span against ideal | 80 to 120 % | 94.35 | 93.85 | 95.25 | drawn cells extracted | chain |
+| function at typical, SNDR of a -1 dBFS 4.6875 MHz sine, 32 samples, noise-free | >= 55 dB | 58.01 | | | drawn cells extracted | sine |
+| residue gain, deviation from typical | +-25 % | -0.01 | -1.64 | +1.21 | extracted amplifier | resamp |
+| residue nonlinearity, % of stage-2 full scale | <= 1 % | 0.47 | 0.93 | 0.15 | extracted amplifier | resamp |
+| stage-1 comparator offset, mean +-3 sigma of 30 samples | +-8 mV | -6.90 to 7.66 | | | schematic | cmpofs |
+| power at 10 MS/s, transistors only | <= 1000 uW | 323 | (256) | (449) | drawn cells extracted | chain |
+| power-down current, clocks running, transistors only | <= 5 uA | 0.73 | (1.03) | 11.95 (stretch <= 40) | drawn cells extracted | chain |
+| SNDR and DNL on the model, model agreement | | open | open | open | | model (not built) |
+
+Figures in parentheses are printed but not judged at that corner. The chain's slow run delays every
+logic output by 2.7 ns plus a kit buffer, the logic's clock-to-output budget. The wake-up weight W read
+71.75 stage-2 codes at tt, 60.25 at slow and 76.25 at fast, with calerr low, and no logic bit was unknown in
+either power-down window at any corner.
+
+Rows of the project's own, from the block budgets and the design reviews:
+
+| row | limit | tt | slow | fast | netlists | bench |
+|---|---|---|---|---|---|---|
+| sampler settling at 25 ns through 200 ohm | <= 0.5 LSB | 0.0002 | 0.0004 | 0.0061 | schematic | bootsw |
+| sampler distortion, 32 held samples, -1 dBFS, 4.6875 MHz (estimate) | <= -70 dB | -79.9 | -78.7 | -78.0 | schematic | bootsw |
+| sampler gate stress margin (open) | >= 0 V | -0.108 | -0.111 | -0.109 | schematic | bootsw |
+| stage-1 alpha = Ctot1/(Ctot1+Cp1), real cmp1 and amplifier loads | >= 0.9 | 0.939 | 0.945 | 0.929 | schematic, extracted amplifier | cdac1 |
+| vcm switch resistance | <= 1000 ohm | 178 | 218 | 187 | schematic | cdac1 |
+| 16-unit / 8-unit / last step error 2.5 ns after the decision | <= 4 / 4 / 0.25 LSB | 0.15 / 0.16 / 0.046 | 1.12 / 1.36 / 0.100 | 0.72 / 0.18 / 0.094 | schematic | cdac1 |
+| cmp1 decision time, 1 mV | <= 2 ns | 0.84 | 1.26 | 0.65 | schematic | cmp1 |
+| cmp2 decision time, 1 mV, worse of 1.1 and 1.6 V common mode | <= 2 ns | 1.38 | 1.89 | 1.13 | extracted | cmp2 |
+| amplify time | <= 10 ns | 7.03 | 8.26 | 6.54 | extracted | resamp |
+| dither state 3 in stage-2 codes | 0.7 to 0.8 | 0.755 | 0.765 | 0.751 | schematic, extracted cmp2 | cdac2 |
+| residue amplifier offset, mean +-3 sigma of 30 samples | +-5 mV | -3.35 to 4.25 | | | extracted | resampofs |
+| cmp2 offset at the stage-1 input, mean +-3 sigma of 30 samples (open) | +-1 mV | -1.58 to 1.40 | | | schematic | cmp2ofs |
+| stage-2 range margin at 25 % more gain (open) | >= 0 mV | -0.87 | 5.97 | -2.99 | drawn cells extracted | chain |
+
+The remaining rows of the project's own (dither_still, stage2_readback) hold at every corner. The
+drawn cells pass their own configurations: signoff/resamp.toml (8238 um2, amplify time and gain of
+its own deck) and signoff/cmp2.toml (1989 um2, decision time), with zero DRC errors in KLayout and
+Magic and an LVS match; the planted layout fault in cmp2 is caught by LVS (development runs of each
+configuration; no complete CI run has repeated them yet).
+
+| block | figure | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| cdac1 | power at 10 MS/s, vdd and references | 35.5 uW | 32.9 uW | 52.7 uW | cdac1 |
+| cmp1, cmp2 | power at 10 MS/s | 24.0, 75.0 uW | 18.1, 60.0 uW | 33.2, 98.6 uW | cmp1, cmp2 |
+| resamp | amplifier output against its cdac2 top plate at the trip | 0.30 V | 0.53 V | 0.13 V | resamp |
+| cdac2 | stage-2 code q | 6.65 mV | 6.87 mV | 6.34 mV | cdac2 |
+
+Rows not met yet, and parts not built yet (the model, the logic's bench and flow), are listed in
+signoff/pending. The routed logic's share of power is not counted yet.
+
+## Layout
+
+| cell | picture | area | matching |
+|---|---|---|---|
+| resamp | doc/resamp_layout.png | 8238 um2 | input pair of ten segments a side in ABBA order with dummies, the detector's replica split about it, the two sense capacitors side by side, a guard ring on every device |
+| cmp2 | doc/cmp2_layout.png | 1989 um2 | input pair D A B B A D, latch, precharge and output halves mirrored about one axis, ck and ckb tracks balanced about it |
+
+Both are short Magic scripts in layout/ that place the kit's device generators and draw the wiring by
+hand; `make` writes their GDS, which is never committed.
 
 ## Ports
 

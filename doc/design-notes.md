@@ -186,7 +186,23 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   rejected, at about four Newton iterations each; the time points sit at clock and logic edges, so a
   1 ns step limit in place of 0.5 ns saved nothing, and trtol made no difference there. With the
   larger array, the drawn cells and three mismatch rows on real loads, CI takes more CPU than the
-  150 CPU-minutes aimed at (pending row ci_cpu, with the figure from .ci/run).
+  150 CPU-minutes aimed at (pending row ci_cpu). In two CI runs on 8 cores that were stopped part way
+  (commits 9cfbd52 and e57401a), every bench ran at once at a load of 13 to 16, the chain decks
+  advanced about 1 us of simulated time in 20 minutes, the sine decks started 20 minutes after them,
+  and the resamp bench took 22 minutes against its old 30-minute limit. The chain and sine now have a
+  120-minute limit and resamp 60 minutes, the three longest benches are listed first, and the three
+  configurations run side by side.
+- **Frame at fast, first code high (review case C2).** The chain now prints the stage-1 and stage-2
+  codes behind each ramp code. With the ramp deck (first level held from reset) and the 6.6 um array,
+  the first code is in line with the others at every corner, so the 1.6 LSB offset of the first-cut
+  run does not recur; the two changes were not run apart, so its cause is not pinned down. On the
+  extracted core (`signoff sim signoff/bampipe.toml chain`, commit 513629c) the ramp reads 41 ... 983
+  at tt, 43 ... 980 at slow and 36 ... 987 at fast, with frame errors of 0.71, 1.43 and 1.71 LSB. The
+  largest step at every corner is the one across the stage-1 MSB (D1 13 to 18): from the stage codes
+  it is about 1.2 LSB larger than the others at tt, which reads as a stage-1 MSB about 0.04 of a
+  stage-1 step short. The wake-up weight is measured across that same boundary (codes 15 and 16), so
+  the short MSB also enters W. The cause is not found yet; the frame row holds with 0.29 LSB of
+  margin at fast.
 - **The simulation step (review case C4).** `make step-check` runs the ramp deck at 0.1 ns and at
   0.5 ns maximum step on the same cells. At tt all eight codes were equal (46, 179, 312, 445, 579,
   712, 845, 978; step_moved_lsb 0), on the cells as they stood during this round (6.6 um cdac1
