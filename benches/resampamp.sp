@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 * INPUTS
 vcm_src vcm_src 0 0.9
 rcm vcm_src vcm 10
-* 200 ohm into about 2.9 pF of MIM a side, standing for the stage-1 top plates
+* 200 ohm into about 2.6 pF of MIM a side, a little under the stage-1 top plates
 vip inps 0 {0.9 + vid/2}
 vin inns 0 {0.9 - vid/2}
 rinp inps inp 200
