@@ -296,7 +296,15 @@ def bench_environment():
     vvp = ROOT / "build" / "cosim" / "bampipe_ctrl_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing; run make first")
+    check_cosim_path(vvp)
     return settings
+
+
+def check_cosim_path(vvp):
+    """ngspice lowercases the d_cosim model's file argument, so a checkout whose path has capitals
+    would run the converter with no logic at all."""
+    if str(vvp) != str(vvp).lower():
+        raise BenchError(f"{vvp}: ngspice lowercases the d_cosim path; check out under a lowercase path")
 
 
 def step_check(header, netlist, workdir, corner, vdd, max_step_ns):

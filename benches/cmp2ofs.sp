@@ -27,7 +27,7 @@ xcp3 inp b3p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
 xcp2 inp b2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
 xcp1 inp b1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcpu inp vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcps inp vcm sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+xcps inp vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcn6 inn b6n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=32
 xcn5 inn b5n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
 xcn4 inn b4n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
@@ -35,7 +35,7 @@ xcn3 inn b3n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
 xcn2 inn b2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
 xcn1 inn b1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcnu inn vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcns inn vcm sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+xcns inn vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * CLOCK, ENABLE AND DRIVER CONTROLS
 * one decision from a clean precharge; the drivers leave reset before it and
@@ -102,8 +102,8 @@ let offset_hi_mv = 1e3*offsets[1]
 print offset_lo_mv offset_hi_mv undecided
 
 * the common mode with the larger offset, referred to the stage-1 input
-* through the residue gain at tt (resamp bench, 8.05)
-let gain_tt = 8.05
+* through the residue gain at tt (resamp bench, gain over the residue range, 8.93)
+let gain_tt = 8.93
 let worst = offsets[0]
 if abs(offsets[1]) > abs(offsets[0])
   let worst = offsets[1]

@@ -2,12 +2,15 @@
 + q2_6 q2_5 q2_4 q2_3 q2_2 q2_1 q2_0 rst2 dth_1 dth_0 vrefp vcm vrefn vdd vss
 
 * SAMPLING SWITCHES
-* the top plates sit near vdd, so the PMOS carries the sample; the switch
-* drop while the amplifier integrates lowers the gain, hence the low resistance
-xsnp outp smp2 t2p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; sampling TG
-xspp outp smp2b t2p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsnn outn smp2 t2n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xspn outn smp2b t2n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the top plates sit near vdd, so the PMOS carries the sample. The amplifier's
+* detector senses its own side of this switch, so the drop across it while it
+* integrates cuts the gain by a signal-dependent amount: at 10 um the residue
+* nonlinearity reached 1.2 % at slow once the detector step was trimmed; 20 um
+* holds it near 0.6 % (review case C3)
+xsnp outp smp2 t2p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; sampling TG
+xspp outp smp2b t2p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsnn outn smp2 t2n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspn outn smp2b t2n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmsbn smp2b smp2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; smp2 inverter
 xmsbp smp2b smp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
@@ -113,7 +116,7 @@ xcp2_0 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_1 t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp1_0 t2p b1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcpu t2p vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; fixed unit
-xcps t2p vcm sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25  ; span, about 74 units
+xcps t2p vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; span, about 64 units: W near 66 with the drawn amplifier (row stage2_range)
 * half unit as two in series; the lower one is 10% larger to make up for the
 * middle node's parasitic (switch junction and wire, about 0.7 fF)
 xcpd1 t2p dmp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -188,7 +191,7 @@ xcn2_0 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn2_1 t2n b2n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn1_0 t2n b1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcnu t2n vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; fixed unit
-xcns t2n vcm sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25  ; span, about 74 units
+xcns t2n vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; span, about 64 units: W near 66 with the drawn amplifier (row stage2_range)
 xcnd1 t2n dmn sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; half unit as two in series
 xcnd2 dmn dbn sky130_fd_pr__cap_mim_m3_1 w=2 l=2.2
 xmndr dmn smp2 vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; middle reset

@@ -44,7 +44,7 @@ xmpb vb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xmb vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; high density replica
 xmrn x ampb vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; x reset while amp low
 xmrp x amp vb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmd dtn x vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.68 ad=0.754 as=0.754 pd=5.78 ps=5.78  ; low density replica, the pair's length
+xmd dtn x vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.68 ad=0.464 as=0.464 pd=3.78 ps=3.78  ; low density replica, the pair's length; its width sets the gain (about 9 in the converter)
 xmpdl dtn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.6 ad=0.7 as=0.7 pd=5.38 ps=5.38  ; 2x load, short to keep dtn light
 xmdoff dtn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; tripped when en low
 

@@ -104,7 +104,7 @@ part is not built yet stands in signoff/pending until that part lands.
      - smp2 switch drop: the detector senses the amplifier side, 0.23 V away from the cdac2 top
        plate at tt
      - moderate
-     - kept on numbers: the switch drop takes a large share of the detector's step, but both residue rows hold on the extracted amplifier; a wider switch or top-plate sensing would need the gain plan redone (design notes)
+     - widened: with the 10 um switch any trim of the detector's step took the residue nonlinearity over 1 % at slow; the switch is now 20 um (PMOS), the drop 0.19 / 0.44 / 0.07 V and the nonlinearity 0.43 / 0.63 / 0.16 % at tt / slow / fast with the detector re-trimmed (design notes)
      - rows residue_gain and residue_nonlin on the extracted amplifier; resamp prints
        switch_drop_v
    * - C4
@@ -126,7 +126,7 @@ part is not built yet stands in signoff/pending until that part lands.
      - The stage-2 range rule had no figure; no deck for the amplifier's or cmp2's offset
      - serious
      - mismatch decks for both offsets and a range margin from simulated figures
-     - rows cmp2_offset (open, pending), resamp_offset and stage2_range (open, pending)
+     - rows cmp2_offset (open, pending), resamp_offset and stage2_range (met after three recorded attempts: +1.81 / +4.43 / +0.16 mV at tt / slow / fast)
    * - C8
      - Offset decks fed from plain capacitors and loaded by stand-ins
      - moderate

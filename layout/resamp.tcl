@@ -5,7 +5,7 @@ drc off
 # each input device is ten segments of pairw in ABBA order; md is two halves around mb
 set pairw 4.5
 set pairl 0.68
-set mdw 1.3
+set mdw 0.8
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um

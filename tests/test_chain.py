@@ -181,3 +181,9 @@ def test_range_margin_known_answer_and_direction():
     assert chain.range_margin_mv(128.0) < 0
     with pytest.raises(chain.BenchError):
         chain.range_margin_mv(0.0)
+
+
+def test_cosim_path_with_capitals_fails():
+    chain.check_cosim_path(Path("/work/main/build/cosim/bampipe_ctrl_cosim.vvp"))
+    with pytest.raises(chain.BenchError):
+        chain.check_cosim_path(Path("/tmp/Work/build/cosim/bampipe_ctrl_cosim.vvp"))

@@ -22,6 +22,10 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   halves in parallel, each after its own wake-up, and joins them into the 32-sample record. It gives the
   same 32 codes and 58.26 dB as the single run; the CI run of commit f02b19c took 39 minutes, with the
   three chain corners as the long pole.
+- **A checkout under a path with capitals ran the converter with no logic.** ngspice lowercases the
+  d_cosim model's file argument, so Icarus found no model, the bridge counts read 0, and the chain
+  ran 40 minutes before it failed with no code. benches/chain.py now stops at once when the model's
+  path is not all lowercase.
 - **Kit buffers wired with the output in the VGND slot.** The pin order of sky130_fd_sc_hd__buf_2 is
   A VGND VNB VPB VPWR X. The first block benches put the output second, so the logic inputs sat near
   0.5 V and the stimulus supply drew tens of mA. Every bench now uses the kit's order.
@@ -95,8 +99,10 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   schematic, referred to the stage-1 input: the first cut gave -1.76 to +1.42 mV; a 12/0.6 pair
   missed the 2 ns decision time at slow (2.07 ns); a 20/0.4 pair gave -1.35 to +1.17 mV and 2.03 ns;
   a 12/0.45 pair with low-threshold latch NMOS and a 0.42/0.3 tail gave -1.16 to +1.03 mV but took
-  2.9 ns at slow once drawn. The kept design (12/0.45 pair, lvt latch NMOS, 1/0.15 tail) gives
-  -1.58 to +1.40 mV, so the row stays open.
+  2.9 ns at slow once drawn. The kept design (12/0.45 pair, lvt latch NMOS, 1/0.15 tail) gave
+  -1.58 to +1.40 mV over a residue gain of 8.05. The deck had kept the first cut's gain; with the
+  drawn amplifier's 8.93 at tt, the 16 um span in the source and cmp2 extracted it reads -1.11 to
+  +1.28 mV (30 samples, `signoff sim signoff/bampipe.toml cmp2ofs`), so the row stays open.
 - **The drawn cmp2 always chose outn.** The ck track ran next to la only and coupled 2.5 fF more to
   la than to lb, kicking la at each decision. The la/lb, xa/xb and outp/outn pairs now share track
   slots, ck and ckb run equally far each side of the axis, and ckb reaches the axis on metal 4.
@@ -129,16 +135,32 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
 - **The span capacitor tracks the units only at nominal.** It is one square against 2 x 2 um units,
   and the kit's MIM edge term moves their ratio with the capacitance corner (q 6.68 mV at tt, 7.12 at
   slow and 6.37 at fast with the first 17.25 um square). The wake-up weight absorbs it, so it is kept.
-- **Stage 2 does not hold the residue at 25 % more gain with the drawn amplifier (row stage2_range,
-  open).** In the chain with the drawn cells, W reads 71.75 at tt, 60.25 at slow and 76.25 at fast:
-  the drawn amplifier's gain in the converter is about 9 against 8 for the first-cut schematic. The
-  stage-2 range margin is then -0.87 mV at tt and -2.99 mV at fast (+5.97 mV at slow). One attempt:
-  a 14.5 um span raised q to 7.74 mV at tt, 7.95 at slow and 7.43 at fast (cdac2 deck) and brought
-  the margins to +1.24 mV at fast and +4.6 mV at slow (W 67.75 and 62.25, chain decks of an
-  interrupted CI run), but the lighter load raised the amplifier's small-signal gain at slow to 10.5
-  against 9.5 at tt and took residue_nonlin to 1.57 % at slow (resamp bench, extracted). The gain
-  moves with the load because of the smp2 switch drop (below), so the span and the switch have to be
-  sized together. The 17.25 um span is kept and the row stays open.
+- **Stage 2 did not hold the residue at 25 % more gain with the drawn amplifier (row
+  stage2_range).** In the chain with the drawn cells, W read 71.75 at tt, 60.25 at slow and 76.25 at
+  fast: the drawn amplifier's gain in the converter was about 9.5 against 8 for the first-cut
+  schematic, and the margin was -0.87 mV at tt and -2.99 mV at fast (+5.97 mV at slow). Three
+  recorded attempts:
+  1. A 14.5 um span (previous round) raised q to 7.74 mV at tt, 7.95 at slow and 7.43 at fast (cdac2
+     deck) and brought the margins to +1.24 mV at fast and +4.6 mV at slow (W 67.75 and 62.25, chain
+     decks of an interrupted CI run), but the lighter load raised the small-signal gain at slow to
+     10.5 against 9.5 at tt and took residue_nonlin to 1.57 % at slow (resamp bench, extracted).
+  2. A narrower detector replica md (2 x 0.6 um in place of 2 x 1.3 um), which trims the detector's
+     step: the amplifier's own deck read 9.45 in place of 10.60 at tt, and the chain's W 64.0, 52.25
+     and 67.75 at tt, slow and fast, which meets the row (+1.26 mV at fast). But with the smaller step
+     the smp2 switch drop (below) took a larger share at slow: gain -18.7 % against tt and
+     residue_nonlin 1.24 % (resamp bench, extracted amplifier, slow). Not kept.
+  3. The smp2 switch doubled (PMOS 20 um, NMOS 4 um), md at 2 x 0.8 um and the span at 16 um. In
+     the resamp bench at slow (extracted amplifier) four sizings were run first: switch 20 um with
+     md 2 x 1.3 um gave a gain of 10.7 at slow and 1.39 % (the outputs' common mode fell to 0.94 V,
+     out of the cascodes' headroom at 1.62 V); 30 um with 2 x 1.3 um 1.44 %; 20 um with 2 x 0.8 um
+     0.42 %; 30 um with 2 x 0.8 um 0.44 %. With 20 um, 2 x 0.8 um and a 17.25 um span, W at fast would
+     sit near 72, so the span went to 16 um (q 7.09 mV at tt, 7.31 at slow, 6.78 at fast, cdac2
+     deck). Kept: residue gain 8.93 at tt (-0.0 / +4.7 / -1.5 % small-signal at tt, slow, fast),
+     residue_nonlin 0.43 / 0.63 / 0.16 % and amplify time 6.50 / 8.01 / 5.95 ns (resamp bench,
+     extracted amplifier), and in the chain W 66.75, 62.5 and 69.75 with stage2_range margins
+     +1.81, +4.43 and +0.16 mV (chain, extracted amplifier and cmp2; `signoff sim` on the cells of
+     this change). The margin at fast is thin; the bound counts the corner's gain deviation twice
+     (below).
 - **The cdac2 deck read wrong at slow on its first conversion.** From the operating point the vcm
   switches' boosters are uncharged, so the bottom plates were not at vcm while sampling. The deck, like
   the converter's wake-up slot, lets every driver decide and reset once before it measures.
@@ -162,16 +184,18 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   corners only, so this is a margin to watch, not a miss.
 - **The smp2 switch takes a large share of the detector's step (review case C3).** The resamp bench
   prints switch_drop_v, the largest difference between an amplifier output and its cdac2 top plate
-  when the detector trips. With the drawn amplifier it reads 0.30 V at tt, 0.53 V at slow and 0.13 V
-  at fast, against a detector step dVcm of about 0.5 V (resamp bench of an interrupted CI run on the
-  cells of commit 9cfbd52, extracted). The detector senses the amplifier side, which runs ahead of
-  the top plates by the integrating current times the switch resistance, so the gain falls with that
-  product and depends on the signal through the PMOS resistance. The nonlinearity it leaves is 0.47,
-  0.93 and 0.15 % of the stage-2 full scale at tt, slow and fast: 0.07 % of margin at slow. A wider
-  switch or sensing on the top plates would raise the gain by up to half and need the detector's step
-  and cdac2's span scaled again, with a new layout. We keep the switch for now, since both residue
-  rows hold on the extracted amplifier; the thin margin at slow and the open stage2_range row make
-  it the first item of the next amplifier revision.
+  when the detector trips. With the drawn amplifier and the 10 um switch it read 0.30 V at tt,
+  0.53 V at slow and 0.13 V at fast, against a detector step dVcm of about 0.5 V (resamp bench of an
+  interrupted CI run on the cells of commit 9cfbd52, extracted). The detector senses the amplifier
+  side, which runs ahead of the top plates by the integrating current times the switch resistance,
+  so the gain falls with that product and depends on the signal through the PMOS resistance. The
+  nonlinearity it left was 0.47, 0.93 and 0.15 % of the stage-2 full scale, and any trim of the
+  detector's step (stage2_range, attempt 2) took it over 1 % at slow. The switch is now 20 um
+  (PMOS) and 4 um (NMOS): the drop reads 0.19 V at tt, 0.44 V at slow and 0.07 V at fast, and the
+  nonlinearity 0.43, 0.63 and 0.16 % with the detector re-trimmed (resamp bench, extracted
+  amplifier). The drop at slow is still large because the PMOS carries the current near saturation
+  there; sensing the common mode on the top plates would remove it from the gain and is the next
+  step if the slow margin is needed.
 
 ## Review of the first cut: converter and benches
 
@@ -224,7 +248,11 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   sqrt(2kT/C) of 52 uV on 3.1 pF a side, and smp2's opening about 10 uV referred to the stage-1 input.
   Their RSS is 78 uV at tt, 63 uV at slow and 95 uV at fast, or 0.09, 0.06 and 0.12 stage-2 code rms
   with W of 63, 52 and 67: under the 0.15 code rms that the DNL budget allows. Flicker noise is left
-  out, since the readings are taken within a microsecond.
+  out, since the readings are taken within a microsecond. After the detector's trim and the wider
+  smp2 switch (stage2_range, attempt 3) `make noise` reads the same amplifier density (5.73 nV/rtHz
+  at tt); over the shorter amplify time (6.50 ns, resamp bench) it is 50 uV, cmp2's 284 uV over a
+  gain of 8.93 is 32 uV, and with W at 66.75 the RSS is about 80 uV or 0.10 stage-2 code rms at tt
+  (slow and fast not recomputed).
 
 ## Crossed corners
 
