@@ -26,28 +26,26 @@ bampipe_ctrl (SystemVerilog): pointers, enables, amp, smp2, dither, wake-up weig
 
 The residue amplifier (resamp, with its detector and bias) and the stage-2 comparator (cmp2) are drawn
 in Magic and simulated as their extracted netlists wherever they appear; every other block is its
-schematic with estimated wire loads. Converter figures come from `signoff sim signoff/bampipe.toml
-chain` and `sine` on commit 513629c; block and mismatch figures from the same cells (commit 9cfbd52,
-whose cells and benches are those of 513629c) in an interrupted `.ci/run`, and from the development runs
-named in the design notes where marked. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and
+schematic with estimated wire loads. Every figure below comes from one `.ci/run` on a clean clone of
+commit 9e2a8cf (`signoff run` of the three configurations), unless marked otherwise. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and
 fast (ff, 1.98 V, 105 C).
 
 | row | limit | tt | slow | fast | netlists | bench |
 |---|---|---|---|---|---|---|
 | wake-up, conversions to the first valid code | <= 16 | 13 | 13 | 13 | drawn cells extracted | chain |
-| frame, 8-point ramp from the end-point line | <= 2 LSB | 0.71 | 1.43 | 1.71 | drawn cells extracted | chain |
-| function, ramp span against ideal | 80 to 120 % | 94.35 | 93.85 | 95.25 | drawn cells extracted | chain |
-| function at typical, SNDR of a -1 dBFS 4.6875 MHz sine, 32 samples, noise-free | >= 55 dB | 58.01 | | | drawn cells extracted | sine |
-| residue gain, deviation from typical | +-25 % | -0.01 | -1.64 | +1.21 | extracted amplifier | resamp |
-| residue nonlinearity, % of stage-2 full scale | <= 1 % | 0.47 | 0.93 | 0.15 | extracted amplifier | resamp |
+| frame, 8-point ramp from the end-point line | <= 2 LSB | 0.71 | 0.86 | 1.71 | drawn cells extracted | chain |
+| function, ramp span against ideal | 80 to 120 % | 94.35 | 93.75 | 95.25 | drawn cells extracted | chain |
+| function at typical, SNDR of a -1 dBFS 4.6875 MHz sine, 32 samples, noise-free | >= 55 dB | 56.67 | | | drawn cells extracted | sine |
+| residue gain, deviation from typical | +-25 % | -0.00 | +4.74 | -1.50 | extracted amplifier | resamp |
+| residue nonlinearity, % of stage-2 full scale | <= 1 % | 0.43 | 0.63 | 0.16 | extracted amplifier | resamp |
 | stage-1 comparator offset, mean +-3 sigma of 30 samples | +-8 mV | -6.90 to 7.66 | | | schematic | cmpofs |
-| power at 10 MS/s, transistors only | <= 1000 uW | 323 | (256) | (449) | drawn cells extracted | chain |
-| power-down current, clocks running, transistors only | <= 5 uA | 0.73 | (1.03) | 11.95 (stretch <= 40) | drawn cells extracted | chain |
+| power at 10 MS/s, transistors only | <= 1000 uW | 321 | (256) | (447) | drawn cells extracted | chain |
+| power-down current, clocks running, transistors only | <= 5 uA | 0.47 | (0.60) | 11.68 (stretch <= 40) | drawn cells extracted | chain |
 | SNDR and DNL on the model, model agreement | | open | open | open | | model (not built) |
 
 Figures in parentheses are printed but not judged at that corner. The chain's slow run delays every
 logic output by 2.7 ns plus a kit buffer, the logic's clock-to-output budget. The wake-up weight W read
-71.75 stage-2 codes at tt, 60.25 at slow and 76.25 at fast, with calerr low, and no logic bit was unknown in
+66.75 stage-2 codes at tt, 62.5 at slow and 69.75 at fast, with calerr low, and no logic bit was unknown in
 either power-down window at any corner.
 
 Rows of the project's own, from the block budgets and the design reviews:
@@ -62,24 +60,23 @@ Rows of the project's own, from the block budgets and the design reviews:
 | 16-unit / 8-unit / last step error 2.5 ns after the decision | <= 4 / 4 / 0.25 LSB | 0.15 / 0.16 / 0.046 | 1.12 / 1.36 / 0.100 | 0.72 / 0.18 / 0.094 | schematic | cdac1 |
 | cmp1 decision time, 1 mV | <= 2 ns | 0.84 | 1.26 | 0.65 | schematic | cmp1 |
 | cmp2 decision time, 1 mV, worse of 1.1 and 1.6 V common mode | <= 2 ns | 1.38 | 1.89 | 1.13 | extracted | cmp2 |
-| amplify time | <= 10 ns | 7.03 | 8.26 | 6.54 | extracted | resamp |
+| amplify time | <= 10 ns | 6.50 | 8.01 | 5.95 | extracted | resamp |
 | dither state 3 in stage-2 codes | 0.7 to 0.8 | 0.755 | 0.765 | 0.751 | schematic, extracted cmp2 | cdac2 |
-| residue amplifier offset, mean +-3 sigma of 30 samples | +-5 mV | -3.35 to 4.25 | | | extracted | resampofs |
-| cmp2 offset at the stage-1 input, mean +-3 sigma of 30 samples (open) | +-1 mV | -1.58 to 1.40 | | | schematic | cmp2ofs |
-| stage-2 range margin at 25 % more gain (open) | >= 0 mV | -0.87 | 5.97 | -2.99 | drawn cells extracted | chain |
+| residue amplifier offset, mean +-3 sigma of 30 samples | +-5 mV | -3.34 to 4.21 | | | extracted | resampofs |
+| cmp2 offset at the stage-1 input, mean +-3 sigma of 30 samples (open) | +-1 mV | -1.11 to 1.28 | | | extracted | cmp2ofs |
+| stage-2 range margin at 25 % more gain | >= 0 mV | 1.81 | 4.43 | 0.16 | drawn cells extracted | chain |
 
 The remaining rows of the project's own (dither_still, stage2_readback) hold at every corner. The
 drawn cells pass their own configurations: signoff/resamp.toml (8238 um2, amplify time and gain of
 its own deck) and signoff/cmp2.toml (1989 um2, decision time), with zero DRC errors in KLayout and
-Magic and an LVS match; the planted layout fault in cmp2 is caught by LVS (development runs of each
-configuration; no complete CI run has repeated them yet).
+Magic and an LVS match; the planted layout fault in cmp2 is caught by LVS.
 
 | block | figure | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | cdac1 | power at 10 MS/s, vdd and references | 35.5 uW | 32.9 uW | 52.7 uW | cdac1 |
 | cmp1, cmp2 | power at 10 MS/s | 24.0, 75.0 uW | 18.1, 60.0 uW | 33.2, 98.6 uW | cmp1, cmp2 |
-| resamp | amplifier output against its cdac2 top plate at the trip | 0.30 V | 0.53 V | 0.13 V | resamp |
-| cdac2 | stage-2 code q | 6.65 mV | 6.87 mV | 6.34 mV | cdac2 |
+| resamp | amplifier output against its cdac2 top plate at the trip | 0.19 V | 0.44 V | 0.07 V | resamp |
+| cdac2 | stage-2 code q | 7.09 mV | 7.31 mV | 6.78 mV | cdac2 |
 
 Rows not met yet, and parts not built yet (the model, the logic's bench and flow), are listed in
 signoff/pending. The routed logic's share of power is not counted yet.
@@ -135,7 +132,10 @@ make test     # builds everything, runs the measurement tests, then signoff run 
 
 `make` alone lints and synthesises the control logic, builds its d_cosim model and writes the GDS of the
 drawn cells from their Magic scripts. `make sine` runs the coherent sine at typical. CI runs `.ci/run`,
-which calls `make test` and prints its wall and CPU time.
+which calls `make test` and prints its wall and CPU time: on a clean clone of commit 9e2a8cf, 4931 s
+(82 minutes) of wall time and 506 CPU-minutes on 8 cores, over the 30 minutes and 150 CPU-minutes aimed
+at (pending row ci_cpu). Check out under a path in lowercase: ngspice lowercases the path of the
+logic's d_cosim model, and the chain stops when it has capitals.
 
 Runs outside CI, whose results are recorded in the design notes:
 

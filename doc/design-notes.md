@@ -160,7 +160,8 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
      extracted amplifier), and in the chain W 66.75, 62.5 and 69.75 with stage2_range margins
      +1.81, +4.43 and +0.16 mV (chain, extracted amplifier and cmp2; `signoff sim` on the cells of
      this change). The margin at fast is thin; the bound counts the corner's gain deviation twice
-     (below).
+     (below). The same CI run read function_tt 56.67 dB against 58.01 dB before the change (32
+     noise-free samples at tt, limit 55 dB); the cause of the 1.3 dB drop was not looked into.
 - **The cdac2 deck read wrong at slow on its first conversion.** From the operating point the vcm
   switches' boosters are uncharged, so the bottom plates were not at vcm while sampling. The deck, like
   the converter's wake-up slot, lets every driver decide and reset once before it measures.
@@ -215,7 +216,9 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   advanced about 1 us of simulated time in 20 minutes, the sine decks started 20 minutes after them,
   and the resamp bench took 22 minutes against its old 30-minute limit. The chain and sine now have a
   120-minute limit and resamp 60 minutes, the three longest benches are listed first, and the three
-  configurations run side by side.
+  configurations run side by side. The first complete `.ci/run` of this state on a clean clone
+  (commit 9e2a8cf) took 4931 s of wall time and 506 CPU-minutes on 8 cores: the sine halves started
+  18 minutes in and ended last, alone on two cores for their final 25 minutes. Still open (ci_cpu).
 - **Frame at fast, first code high (review case C2).** The chain now prints the stage-1 and stage-2
   codes behind each ramp code. With the ramp deck (first level held from reset) and the 6.6 um array,
   the first code is in line with the others at every corner, so the 1.6 LSB offset of the first-cut
@@ -263,8 +266,12 @@ passives, and sf and fs at -40 C and 1.62 V. The cells are those of this round (
 cmp2 extracted).
 
 - cmp1, cdac2 and the amplifier's own deck hold every row at every crossing. The amplifier's gain in
-  its own deck spans 9.4 (ff, high passives) to 13.4 (ss, low passives) against 10.6 at tt, and its
-  amplify time reaches 9.5 ns at ss, 105 C.
+  its own deck spanned 9.4 (ff, high passives) to 13.4 (ss, low passives) against 10.6 at tt, and its
+  amplify time reached 9.5 ns at ss, 105 C. After the detector's trim, the wider smp2 switch and the
+  16 um span (stage2_range, attempt 3) the two affected benches were run again at every crossing
+  (`signoff sim signoff/sweeps/crossed.toml resampamp` and `cdac2` on the cells of commit 9e2a8cf):
+  the gain spans 8.76 to 12.28 against 9.78 at tt, the amplify time reaches 8.58 ns at ss, 105 C,
+  and cdac2's rows hold everywhere (dither state 3 from 0.750 to 0.766 codes).
 - cdac1 holds every row; the 8-unit step's error reaches 3.1 LSB of 4 at ss, -40 C, 1.98 V.
 - bootsw misses its distortion row at ff with high passives (-69.5 dB against -70 dB, an estimate on a
   capacitor load with the deck's 0.2 ns step, which reads the worse figure), and its gate stress
