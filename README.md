@@ -73,7 +73,7 @@ Magic and an LVS match; the planted layout fault in cmp2 is caught by LVS.
 
 | block | figure | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| cdac1 | power at 10 MS/s, vdd and references | 35.5 uW | 32.9 uW | 52.7 uW | cdac1 |
+| cdac1 | power at 10 MS/s, vdd and references | 35.4 uW | 32.9 uW | 52.8 uW | cdac1 |
 | cmp1, cmp2 | power at 10 MS/s | 24.0, 75.0 uW | 18.1, 60.0 uW | 33.2, 98.6 uW | cmp1, cmp2 |
 | resamp | amplifier output against its cdac2 top plate at the trip | 0.19 V | 0.44 V | 0.07 V | resamp |
 | cdac2 | stage-2 code q | 7.09 mV | 7.31 mV | 6.78 mV | cdac2 |

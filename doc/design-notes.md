@@ -102,7 +102,8 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   2.9 ns at slow once drawn. The kept design (12/0.45 pair, lvt latch NMOS, 1/0.15 tail) gave
   -1.58 to +1.40 mV over a residue gain of 8.05. The deck had kept the first cut's gain; with the
   drawn amplifier's 8.93 at tt, the 16 um span in the source and cmp2 extracted it reads -1.11 to
-  +1.28 mV (30 samples, `signoff sim signoff/bampipe.toml cmp2ofs`), so the row stays open.
+  +1.28 mV (cmp2ofs bench, 30 samples at tt, clean-clone `.ci/run` of commit 9e2a8cf), so the row
+  stays open.
 - **The drawn cmp2 always chose outn.** The ck track ran next to la only and coupled 2.5 fF more to
   la than to lb, kicking la at each decision. The la/lb, xa/xb and outp/outn pairs now share track
   slots, ck and ckb run equally far each side of the axis, and ckb reaches the axis on metal 4.
@@ -145,21 +146,24 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
      decks of an interrupted CI run), but the lighter load raised the small-signal gain at slow to
      10.5 against 9.5 at tt and took residue_nonlin to 1.57 % at slow (resamp bench, extracted).
   2. A narrower detector replica md (2 x 0.6 um in place of 2 x 1.3 um), which trims the detector's
-     step: the amplifier's own deck read 9.45 in place of 10.60 at tt, and the chain's W 64.0, 52.25
-     and 67.75 at tt, slow and fast, which meets the row (+1.26 mV at fast). But with the smaller step
-     the smp2 switch drop (below) took a larger share at slow: gain -18.7 % against tt and
-     residue_nonlin 1.24 % (resamp bench, extracted amplifier, slow). Not kept.
+     step: the amplifier's own deck read 9.45 in place of 10.60 at tt (`signoff sim
+     signoff/resamp.toml resampamp`), and the chain's W 64.0, 52.25 and 67.75 at tt, slow and fast
+     (`signoff sim signoff/bampipe.toml chain`), which meets the row (+1.26 mV at fast). But with the
+     smaller step the smp2 switch drop (below) took a larger share at slow: gain -18.7 % against tt
+     and residue_nonlin 1.24 % (`signoff sim signoff/bampipe.toml resamp`, extracted amplifier). All
+     development runs of commit 89ba367 with this one change, which was not committed. Not kept.
   3. The smp2 switch doubled (PMOS 20 um, NMOS 4 um), md at 2 x 0.8 um and the span at 16 um. In
-     the resamp bench at slow (extracted amplifier) four sizings were run first: switch 20 um with
+     the resamp bench at slow (extracted amplifier; development runs of commit 89ba367 with each
+     sizing, not committed) four sizings were run first: switch 20 um with
      md 2 x 1.3 um gave a gain of 10.7 at slow and 1.39 % (the outputs' common mode fell to 0.94 V,
      out of the cascodes' headroom at 1.62 V); 30 um with 2 x 1.3 um 1.44 %; 20 um with 2 x 0.8 um
      0.42 %; 30 um with 2 x 0.8 um 0.44 %. With 20 um, 2 x 0.8 um and a 17.25 um span, W at fast would
-     sit near 72, so the span went to 16 um (q 7.09 mV at tt, 7.31 at slow, 6.78 at fast, cdac2
-     deck). Kept: residue gain 8.93 at tt (-0.0 / +4.7 / -1.5 % small-signal at tt, slow, fast),
-     residue_nonlin 0.43 / 0.63 / 0.16 % and amplify time 6.50 / 8.01 / 5.95 ns (resamp bench,
-     extracted amplifier), and in the chain W 66.75, 62.5 and 69.75 with stage2_range margins
-     +1.81, +4.43 and +0.16 mV (chain, extracted amplifier and cmp2; `signoff sim` on the cells of
-     this change). The margin at fast is thin; the bound counts the corner's gain deviation twice
+     sit near 72, so the span went to 16 um. Kept, with every figure from the clean-clone `.ci/run`
+     of commit 9e2a8cf (extracted amplifier and cmp2): q 7.09 mV at tt, 7.31 at slow and 6.78 at
+     fast (cdac2 bench); residue gain 8.93 at tt, -0.0 / +4.7 / -1.5 % small-signal at tt, slow and
+     fast, residue_nonlin 0.43 / 0.63 / 0.16 % and amplify time 6.50 / 8.01 / 5.95 ns (resamp
+     bench); in the chain W 66.75, 62.5 and 69.75 with stage2_range margins +1.81, +4.43 and
+     +0.16 mV (chain bench). The margin at fast is thin; the bound counts the corner's gain deviation twice
      (below). The same CI run read function_tt 56.67 dB against 58.01 dB before the change (32
      noise-free samples at tt, limit 55 dB); the cause of the 1.3 dB drop was not looked into.
 - **The cdac2 deck read wrong at slow on its first conversion.** From the operating point the vcm
@@ -194,7 +198,7 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   detector's step (stage2_range, attempt 2) took it over 1 % at slow. The switch is now 20 um
   (PMOS) and 4 um (NMOS): the drop reads 0.19 V at tt, 0.44 V at slow and 0.07 V at fast, and the
   nonlinearity 0.43, 0.63 and 0.16 % with the detector re-trimmed (resamp bench, extracted
-  amplifier). The drop at slow is still large because the PMOS carries the current near saturation
+  amplifier, clean-clone `.ci/run` of commit 9e2a8cf). The drop at slow is still large because the PMOS carries the current near saturation
   there; sensing the common mode on the top plates would remove it from the gain and is the next
   step if the slow margin is needed.
 
@@ -252,8 +256,10 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   Their RSS is 78 uV at tt, 63 uV at slow and 95 uV at fast, or 0.09, 0.06 and 0.12 stage-2 code rms
   with W of 63, 52 and 67: under the 0.15 code rms that the DNL budget allows. Flicker noise is left
   out, since the readings are taken within a microsecond. After the detector's trim and the wider
-  smp2 switch (stage2_range, attempt 3) `make noise` reads the same amplifier density (5.73 nV/rtHz
-  at tt); over the shorter amplify time (6.50 ns, resamp bench) it is 50 uV, cmp2's 284 uV over a
+  smp2 switch (stage2_range, attempt 3) the amplifier's noise deck reads the same density
+  (5.73 nV/rtHz at tt; `signoff sim signoff/sweeps/noise.toml noise_resamp` on the cells of commit
+  9e2a8cf, cmp2's deck not run again); over the shorter amplify time (6.50 ns, resamp bench of the
+  CI run of 9e2a8cf) it is 50 uV, cmp2's 284 uV over a
   gain of 8.93 is 32 uV, and with W at 66.75 the RSS is about 80 uV or 0.10 stage-2 code rms at tt
   (slow and fast not recomputed).
 
