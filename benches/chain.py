@@ -193,7 +193,8 @@ def core_deck(title, header, netlist, corner, stimulus, end_ns, control, max_ste
 {hookup}
 * STIMULUS
 {stimulus}
-.options klu trtol=1
+* device bypass: at tt the same ramp codes and weight as without it, and a third less device load time
+.options klu trtol=1 bypass=1
 .tran {max_step_ns}n {end_ns:.1f}n
 .control
 run

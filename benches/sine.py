@@ -30,6 +30,9 @@ def sndr_db(samples, signal_bin=SIGNAL_BIN):
     if len(samples) < 8 or not 0 < signal_bin < len(samples) // 2:
         raise BenchError("too few samples for the signal bin")
     spectrum = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+    # the Nyquist bin has no mirror image, so it counts once where the others count twice
+    if len(samples) % 2 == 0:
+        spectrum[-1] /= 2
     signal = spectrum[signal_bin]
     rest = np.sum(spectrum[1:]) - signal
     if signal <= 0:

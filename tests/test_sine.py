@@ -58,3 +58,12 @@ def test_second_half_is_the_inverted_sine():
     amplitude = 2 ** 11 * 10 ** (-1 / 20)
     inverted = np.round(-amplitude * np.sin(phase) + 2 ** 11 - 0.5)
     assert np.array_equal(full[16:], inverted)
+
+
+def test_nyquist_tone_counts_once():
+    # a tone at Nyquist carries the same power as one of half its amplitude squared elsewhere
+    n = np.arange(32)
+    signal = np.sin(2 * np.pi * 15 * n / 32)
+    nyquist = 0.01 * np.cos(np.pi * n)
+    expected = 10 * np.log10(0.5 / 0.01 ** 2)
+    assert sine.sndr_db(signal + nyquist) == pytest.approx(expected, abs=0.01)
