@@ -1,0 +1,242 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model  # noqa: E402
+from model import BenchError  # noqa: E402
+
+
+def tone(count, cycles, amplitude, phase=0.0):
+    return [amplitude * math.sin(2 * math.pi * cycles * n / count + phase) for n in range(count)]
+
+
+# SNDR
+
+def test_sndr_of_a_tone_and_one_spur():
+    samples = [a + b + 512 for a, b in zip(tone(4096, 1921, 100.0), tone(4096, 7, 1.0, 0.3))]
+    assert model.sndr_db(samples, 1921) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_sndr_follows_the_spur_amplitude():
+    samples = [a + b for a, b in zip(tone(4096, 1921, 100.0), tone(4096, 300, 2.0))]
+    assert model.sndr_db(samples, 1921) == pytest.approx(20 * math.log10(50.0), abs=1e-6)
+
+
+def test_sndr_of_ideal_ten_bit_quantisation():
+    samples = [round(511.5 + 511.5 * 10 ** (-1 / 20) * math.sin(2 * math.pi * 1921 * n / 4096)) for n in range(4096)]
+    assert 59.5 < model.sndr_db(samples, 1921) < 61.5
+
+
+def test_sndr_rejects_a_bin_outside_the_record():
+    with pytest.raises(BenchError):
+        model.sndr_db([0.0] * 16, 8)
+
+
+# CODE DENSITY
+
+def ramp_histogram_codes(counts):
+    return [code for code, count in enumerate(counts) for _ in range(count)]
+
+
+def test_dnl_of_a_missing_and_a_double_code():
+    counts = [8] * 1024
+    counts[300] = 0
+    counts[301] = 16
+    dnl, inl, histogram = model.code_density(ramp_histogram_codes(counts))
+    assert histogram == counts
+    assert dnl[300 - 1] == pytest.approx(-1.0)
+    assert dnl[301 - 1] == pytest.approx(1.0)
+    assert model.worst(dnl) == pytest.approx(-1.0)
+    assert inl[300 - 1] == pytest.approx(-1.0)
+    assert inl[301 - 1] == pytest.approx(0.0)
+
+
+def test_dnl_of_a_wide_code_is_positive_and_scales():
+    counts = [8] * 1024
+    counts[700] = 12
+    counts[701] = 4
+    dnl, _, _ = model.code_density(ramp_histogram_codes(counts))
+    assert dnl[699] == pytest.approx(0.5)
+    assert dnl[700] == pytest.approx(-0.5)
+
+
+def test_dnl_needs_both_end_codes():
+    counts = [8] * 1024
+    counts[0] = 0
+    with pytest.raises(BenchError):
+        model.code_density(ramp_histogram_codes(counts))
+
+
+def test_dnl_rejects_a_code_out_of_range():
+    with pytest.raises(BenchError):
+        model.code_density([0, 1, 1024])
+
+
+def test_worst_keeps_the_sign_in_both_orders():
+    assert model.worst([0.3, -0.5, 0.45]) == -0.5
+    assert model.worst([-0.5, 0.3, 0.45]) == -0.5
+    assert model.worst([0.2, 0.6, -0.5]) == 0.6
+    assert model.worst([-0.5, 0.6]) == 0.6
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(BenchError):
+        model.worst([])
+
+
+# WEIGHT
+
+def ideal_parameters(gain=9.0, cubic=0.0):
+    p = {"vref": 0.45}
+    unit1 = 0.03
+    for bit in range(5):
+        p[f"w1p_{bit}"] = p[f"w1n_{bit}"] = unit1 * 2 ** bit
+    p.update({"amp_g0": 0.0, "amp_g1": gain, "amp_g2": 0.0, "amp_g3": cubic})
+    unit2 = 0.008
+    for bit in range(1, 7):
+        p[f"w2p_{bit}"] = p[f"w2n_{bit}"] = unit2 * 2 ** (bit - 1)
+    return p
+
+
+def test_true_weight_of_an_ideal_converter():
+    # step between codes 15 and 16: 2 units a side of stage 1; a stage-2 code: 2 units of stage 2
+    expected = 9.0 * 0.45 * 2 * (2 * 0.03) / (0.45 * 2 * 0.008)
+    assert model.true_weight(ideal_parameters()) == pytest.approx(expected)
+
+
+def test_true_weight_follows_the_gain():
+    assert model.true_weight(ideal_parameters(gain=18.0)) == pytest.approx(2 * model.true_weight(ideal_parameters()))
+
+
+def test_stage1_residue_signs():
+    p = ideal_parameters()
+    assert model.stage1_residue(p, 15) > 0 > model.stage1_residue(p, 16)
+    assert model.stage1_residue(p, 15) == pytest.approx(-model.stage1_residue(p, 16))
+
+
+def test_weight_error_sign():
+    assert model.weight_error(66.5, 66.25) == pytest.approx(0.25)
+    assert model.weight_error(66.0, 66.25) == pytest.approx(-0.25)
+
+
+# FIT
+
+def test_cubic_fit_recovers_its_coefficients():
+    x = [-0.045, -0.0225, 0.0, 0.0225, 0.045]
+    y = [0.002 + 9.0 * v + 3.0 * v * v - 150.0 * v ** 3 for v in x]
+    assert model.fit_polynomial(x, y) == pytest.approx([0.002, 9.0, 3.0, -150.0], rel=1e-6, abs=1e-9)
+
+
+def test_fit_needs_varying_inputs():
+    with pytest.raises(BenchError):
+        model.fit_polynomial([0.0] * 5, [1.0] * 5)
+
+
+# MEASURES AND PARAMETERS
+
+def test_measures_are_read_by_name():
+    text = "w1p_0 = 2.96e-02\nta_1                =  5.6e-09 targ=  5.1e-08 trig=  4.6e-08\n"
+    assert model.read_measures(text, ["w1p_0", "ta_1"]) == {"w1p_0": 0.0296, "ta_1": 5.6e-09}
+
+
+def test_a_missing_measure_fails():
+    with pytest.raises(BenchError):
+        model.read_measures("w1p_0 = 2.96e-02\n", ["w1p_0", "w1p_1"])
+
+
+def test_a_garbled_measure_fails():
+    with pytest.raises(BenchError):
+        model.read_measures("w1p_0 = 2.9.6\n", ["w1p_0"])
+
+
+def test_a_measure_that_is_not_a_number_fails():
+    with pytest.raises(BenchError):
+        model.read_measures("w1p_0 = nan\n", ["w1p_0"])
+
+
+def full_parameters():
+    return {name: 1.0 for name in model.PARAMETER_NAMES}
+
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "model.params"
+    model.write_parameters(full_parameters(), path)
+    assert model.read_parameters(path) == full_parameters()
+
+
+def test_a_missing_parameter_fails(tmp_path):
+    parameters = full_parameters()
+    del parameters["cmp2_noise_v"]
+    with pytest.raises(BenchError):
+        model.write_parameters(parameters, tmp_path / "model.params")
+    path = tmp_path / "short.params"
+    path.write_text("vref 0.45\n")
+    with pytest.raises(BenchError):
+        model.read_parameters(path)
+
+
+def test_a_garbled_parameter_fails(tmp_path):
+    path = tmp_path / "model.params"
+    model.write_parameters(full_parameters(), path)
+    path.write_text(path.read_text().replace("vref 1.000000000e+00", "vref 1.0.0"))
+    with pytest.raises(BenchError):
+        model.read_parameters(path)
+
+
+def test_a_parameter_that_is_not_finite_fails(tmp_path):
+    parameters = full_parameters()
+    parameters["amp_g1"] = math.inf
+    with pytest.raises(BenchError):
+        model.write_parameters(parameters, tmp_path / "model.params")
+
+
+def test_a_garbled_model_record_fails():
+    with pytest.raises(BenchError):
+        model.parse_model_records("CODE 12 511\n")
+
+
+def test_model_records_are_read():
+    codes, weights, ramp_first, readings = model.parse_model_records(
+        "READING 15 2 97\nWEIGHT 67.5000 0\nCODE 9 932 0\nRAMP 4120\n")
+    assert codes == {9: 932}
+    assert weights == [(67.5, 0)]
+    assert ramp_first == 4120
+    assert readings == [(15, 2, 97)]
+
+
+def deck_measures(gain=9.0):
+    levels = model.AMP_LEVELS
+    cdac1 = {f"w1{side}_{bit}": 0.0296 * 2 ** bit for side in "pn" for bit in range(5)}
+    cdac1.update({"vref": 0.45, "c1_top_f": 3.06e-12})
+    comparator = {"offset_v": -1e-3, "noise_v": 3e-4, "tint": 2.3e-10}
+    stage2 = {f"vi_{k}": level for k, level in enumerate(levels)}
+    stage2.update({f"vo_{k}": gain * level for k, level in enumerate(levels)})
+    stage2.update({f"ta_{k}": 5.8e-9 for k in range(len(levels))})
+    stage2.update({"w2p_sum": 0.4975, "w2n_sum": 0.4985})
+    return cdac1, comparator, comparator, stage2, {"inoise_nv": 5.44}
+
+
+def test_parameters_from_the_deck_measures():
+    p = model.parameters_from_measures(*deck_measures(), 27.0, 1001)
+    assert p["amp_g1"] == pytest.approx(9.0)
+    assert p["sample_noise_v"] == pytest.approx(math.sqrt(2 * model.BOLTZMANN * 300.15 / 3.06e-12))
+    assert p["amp_noise_v"] == pytest.approx(5.44e-9 / math.sqrt(2 * 5.8e-9))
+    assert p["w2p_6"] == pytest.approx(32 * 0.4975 / 63.5)
+    assert p["alpha"] == pytest.approx(0.0296 * 31 * 32 / 31)
+
+
+def test_a_negative_amplifier_gain_fails():
+    with pytest.raises(BenchError):
+        model.parameters_from_measures(*deck_measures(gain=-9.0), 27.0, 1001)
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    with pytest.raises(BenchError):
+        model.header_temperature(header)
+    header.write_text(".param vdd=1.8\n.temp -40\n")
+    assert model.header_temperature(header) == -40.0
