@@ -252,6 +252,7 @@ def stage2_deck(header, netlist, vdd, cycle=AMP_CYCLE_NS):
                         f"{rise + 18:.2f}n 0", f"{rise + 18.1:.2f}n {vdd}"]
         measures.append(f"meas tran vi_{index} find vin1 at={rise - 1:.2f}n\n"
                         f"meas tran vo_{index} find vout2 at={rise + 14:.2f}n\n"
+                        f"meas tran vc_{index} find vout2 at={rise + 12.4:.2f}n\n"
                         f"meas tran ta_{index} trig v(amp) val={vdd / 2} rise=1 td={rise - 1:.2f}n "
                         f"targ v(xdut.go) val={vdd / 2} fall=1 td={rise:.2f}n\n")
     nodesets = [f".nodeset v(xcdac2.xb{bit}.up_n)={0 if bit else vdd} v(xcdac2.xb{bit}.down_n)={vdd}"
