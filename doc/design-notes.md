@@ -263,6 +263,99 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   gain of 8.93 is 32 uV, and with W at 66.75 the RSS is about 80 uV or 0.10 stage-2 code rms at tt
   (slow and fast not recomputed).
 
+## Model
+
+The real-number model wraps the real bampipe_ctrl and replaces each analog block by its equation:
+the held input with kT/C noise, cdac1 as one weight per bit and side (a fraction of the whole
+top-plate capacitance, so alpha is inside), each comparator as an offset and a Gaussian input noise
+per decision, the amplifier as a cubic in its input, and cdac2 as bit weights with the dither in
+quarter codes. The controller's outputs drive it cycle by cycle and it hands back q1 and q2 as the
+driver latches would. The `model` bench takes every parameter from block decks of the same corner
+and mismatch draw:
+
+| parameters | deck | method |
+|---|---|---|
+| cdac1 weights, top-plate capacitance | cdac1 with both samplers, cmp1 and the amplifier on its top plates | small-signal current into each bottom plate, drivers forced to 10101, top-plate difference over bottom-plate voltage |
+| amplifier curve, offset, amplify time | amplifier into cdac2 and cmp2 | five amplify cycles of 50 ns at 0, -45, -22.5, +22.5 and +45 mV, held difference 1.5 ns after smp2 opens, cubic fit |
+| cdac2 weights | the same deck | small signal from each reference with every bit up, split in the binary ratio |
+| comparator offset and noise | each comparator at a frozen evaluation point | drain-current difference over the pair's gm; .noise density over the time to the latch's turn-on |
+| amplifier noise | the amplifier's .noise deck | density over the amplify time |
+
+Left out of the model: sampler distortion and jitter, settling, reference ripple, comparator memory
+and kickback, the amplifier's memory of the previous residue, the junction nonlinearity of the
+top-plate parasitic (the cdac1 weights are small-signal at vcm), latch mismatch in the comparator
+offsets, and cdac2 unit mismatch (a stage-2 code edge moves by about 0.01 code from it). The dither
+steps are taken as exact quarter codes, which the dither_step row checks on the cell. The block
+decks drive their controls from ideal 100 ps sources, not through kit buffers, to keep a run near
+40 CPU-seconds. Sampling and the wake-up readings use the same noise on the held input.
+
+- **Wake-up reading noise (review case C9), from the model's parameters.** The calibration short
+  leaves sqrt(2kT/C) on the top plates, the amplifier adds its input noise over the amplify time, and
+  cmp2 its own; referred to stage-2 codes that is 0.105 code rms at tt, 0.078 at slow and 0.135 at
+  fast, against the 0.15 code rms budget (`signoff sim signoff/bampipe.toml model --corner X
+  --samples 0` on commit ce819eb, cdac1 schematic, amplifier and cmp2 extracted, no mismatch).
+- **The amplifier deck read a gain of 11 at slow, with a memory of half the previous residue.**
+  cdac2's drivers never switched in the deck, so their vcm gates were never boosted, and at slow
+  the vcm switches stayed off: the bottom plates floated and kept charge from cycle to cycle. Every
+  driver is now set once and reset before the first amplify cycle, as the converter's wake-up slot
+  does; the gain reads 9.27 at slow.
+- **Short precharge changed the curve.** With 7.5 ns of precharge between amplify cycles the reading
+  at zero moved by 4 mV at the amplifier input; 18 ns still moved the gain by 5 % against 27 ns.
+  At 50 ns a cycle (32.5 ns of precharge) the readings lie within 0.8 % of those at 65 ns (tt).
+  A maximum step of 1 ns in place of 0.25 ns moved the gain by 1.7 %, so the deck keeps 0.25 ns.
+- **Most of a run is netlist expansion.** ngspice spends about 9 s expanding cdac2 and 6 s expanding
+  cdac1, because each cdac_bit nests a booster and kit devices two levels down; the same drivers at
+  the top level expand in a tenth of that. The comparators therefore come from frozen operating
+  points rather than a transient ramp. One run takes 43 CPU-seconds at each corner (about 15 s of
+  it in Icarus, where the controller alone costs about 0.75 ms a conversion).
+
+The figures of one run each, no mismatch (`signoff sim signoff/bampipe.toml model --corner X
+--samples 0` on commit ce819eb):
+
+| corner | sndr_db | dnl_lsb | inl_lsb | W | true step | weight_error_codes |
+|---|---|---|---|---|---|---|
+| tt | 57.53 | +0.38 | +0.93 | 69.25 | 69.23 | +0.02 |
+| slow | 56.90 | +0.63 | -0.89 | 66.25 | 66.29 | -0.04 |
+| fast | 57.79 | +0.50 | +0.88 | 71.25 | 71.26 | -0.01 |
+
+Over mismatch draws (`signoff sim signoff/bampipe.toml model --corner X --samples N` on commit
+6472923, which only adds a measure to the amplifier deck), the rows dnl and weight_error are not met
+in every draw:
+
+| corner | draws | sndr_db | dnl_lsb | outside +-0.8 | weight_error_codes | outside +-0.25 |
+|---|---|---|---|---|---|---|
+| tt | 20 | 56.58 to 58.14 | 0.38 to 0.88 | 4 | -0.41 to +0.17 | 3 |
+| slow | 5 | 55.45 to 58.19 | 0.75 to 1.00 | 1 | -0.12 to +0.25 | 1 |
+| fast | 5 | 57.25 to 58.03 | 0.50 to 1.00 | 1 | -0.06 to +0.07 | 0 |
+
+- **DNL comes from the rounding and from the stage-1 boundaries.** With W at 69.25 each output
+  code takes two or three stage-2 codes (0.92 or 1.39 LSB), so the rounding alone gives +0.39 LSB
+  in every stage-1 step: the tt figure above. The step between forced codes 15 and 16, where W is
+  read, is 1.6 % shorter than the mean stage-1 step in the cdac1 weights of that run (no mismatch),
+  so the other boundaries jump by up to 1.7 stage-2 codes (0.8 LSB) more than W expects. In a
+  development run before the amplifier deck's fix (W 67 at tt) every boundary code was 2 to 2.25
+  LSB wide (dnl_lsb +1.25): the rounding and the boundary error add or cancel with the fraction of
+  W. The chain saw the same short MSB step as a larger ramp step across it (review case C2). In
+  the draw that failed worst at tt (0.88 LSB) the widest codes were 64, 192, 576 and 704, all
+  stage-1 boundaries.
+- **The weight error is mostly quantisation.** The four dither states move the readings by quarter
+  codes, so W keeps up to a quarter code of quantisation error before any noise; with 0.08 to 0.13
+  code rms on each reading a few draws in twenty land outside +-1/4 code, as review case C15
+  expected.
+- **The model's W sits above the chain's.** W reads 69.25, 66.25 and 71.25 against 66.75, 62.5 and
+  69.75 in the chain of commit 9e2a8cf (tt, slow, fast). The held difference is read after smp2
+  opens, so its charge injection is inside the model's gain, but the reading just before it opens
+  (vc_N) differs by only 1 % at +-45 mV (tt). Over the mismatch draws at slow W reads 61.5 to 63.75,
+  close to the chain, against 66.25 without mismatch. Neither is understood yet. The codes depend on
+  the gain only through the amplifier's nonlinearity, since W is read on the model itself.
+- **The model's ramp against the transistors.** With the parameters of the runs above (no noise,
+  no mismatch) the model's 8-point ramp reads 44, 178, 311, 445, 578, 712, 845, 979 at tt,
+  47 ... 977 at slow and 38 ... 985 at fast: spans of 93.65, 93.15 and 94.85 %, against 94.35,
+  93.75 and 95.25 % in the chain of commit 9e2a8cf. That 0.6 % puts the end codes 2 to 4 LSB
+  apart, above the model_agree row's 1 LSB; the chain does not print model_diff_lsb yet. The
+  cdac1 weights are small-signal, but alpha moves by only 0.1 % over +-0.2 V of top-plate bias
+  (tt), so the junctions do not explain it.
+
 ## Crossed corners
 
 Each block's shortest bench was run once outside CI (`make crossed`) at eight crossings of the
