@@ -1,20 +1,4 @@
 #!/usr/bin/env python3
-"""Real-number model of Bampipe and its bench.
-
-The bench runs short block decks on the cells of this signoff run, turns their measures into the
-model's parameters, runs model/bampipe_model.sv with the real controller in Icarus and prints the
-figures of the rows sndr, dnl and weight_error.
-
-The chain's model_agree row can call two functions:
-
-    parameters = extract_parameters(header, netlist, workdir, corner, vdd, seed)
-    codes = model_ramp_codes(parameters, levels_volts, workdir)
-
-extract_parameters runs the block decks in workdir through the signoff header and netlist and
-returns the parameters as a dict (it raises BenchError when a deck fails or a measure is missing).
-model_ramp_codes wakes the model up from reset with its noise off and converts one level a period
-from the period RAMP_FIRST_PERIOD of benches/chain.py on, returning one code for each level.
-"""
 import math
 import os
 import re
@@ -127,6 +111,7 @@ def cdac1_deck(header, netlist, vdd):
                         + "\n".join(resets) + "\ndestroy all\n")
     return deck_head("cdac1 bit weights and top-plate capacitance", header, netlist) + f"""
 vdd vdd 0 {{vdd}}
+
 * REFERENCES
 * ideal, so that a current into one bottom plate moves no other
 vrp_src vrefp 0 1.35
@@ -230,7 +215,7 @@ def stage2_deck(header, netlist, vdd, cycle=AMP_CYCLE_NS):
     """The residue amplifier into the real cdac2 and cmp2, and the cdac2 weights.
 
     Transient: one amplify cycle a level of AMP_LEVELS, each `cycle` ns: an ideal switch sets
-    the held stage-1 top plates to the level, amp rises after 31 ns of precharge, smp2 opens
+    the held stage-1 top plates to the level, amp rises 19 ns before the cycle ends, smp2 opens
     12.5 ns after it as on the chip, the held stage-2 difference is read 1.5 ns later and amp
     falls 5 ns after that. The first cycle, at zero, starts from the operating point.
     Small signal: cdac2 with every bit up and the dither at state 0, as in a normal
@@ -537,8 +522,10 @@ def parse_model_records(text):
 
 
 def model_ramp_codes(parameters, levels_volts, workdir, first_period=RAMP_FIRST_PERIOD):
-    """Codes of the model, noise off, for one level a period from first_period on after a
-    wake-up from reset (the first level held from the start), one code a level."""
+    """Codes of the model with its noise off, one for each level of levels_volts (differential
+    volts at the input): the model wakes up from reset with the first level held, and takes one
+    level a period from first_period on (the chain's ramp periods by default), as the chain's ramp
+    deck does. Raises BenchError when the model fails or a code is missing."""
     workdir = Path(workdir).resolve()
     levels = workdir / "levels.txt"
     levels.write_text("".join(f"{level:.9f}\n" for level in levels_volts))
@@ -603,7 +590,15 @@ def sndr_db(samples, signal_bin):
 # BENCH
 
 def extract_parameters(header, netlist, workdir, corner, vdd, seed):
-    """Runs the block decks of this corner and mismatch seed and returns the model's parameters."""
+    """Runs the block decks in workdir through a signoff header and netlist (SIGNOFF_HEADER and
+    SIGNOFF_NETLIST of a command bench) and returns the model's parameters as a dict; raises
+    BenchError when a deck fails or a measure is missing. corner and seed only pick the model's
+    noise seed. For the chain's model_agree row:
+
+        parameters = extract_parameters(header, netlist, workdir / "model", corner, vdd, seed)
+        codes = model_ramp_codes(parameters, [ramp_level(i) for i in range(RAMP_POINTS)],
+                                 workdir / "model")
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     decks = [("stage2", stage2_deck(header, netlist, vdd)), ("cdac1", cdac1_deck(header, netlist, vdd)),

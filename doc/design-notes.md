@@ -286,8 +286,8 @@ and kickback, the amplifier's memory of the previous residue, the junction nonli
 top-plate parasitic (the cdac1 weights are small-signal at vcm), latch mismatch in the comparator
 offsets, and cdac2 unit mismatch (a stage-2 code edge moves by about 0.01 code from it). The dither
 steps are taken as exact quarter codes, which the dither_step row checks on the cell. The block
-decks drive their controls from ideal 100 ps sources, not through kit buffers, to keep a run near
-40 CPU-seconds. Sampling and the wake-up readings use the same noise on the held input.
+decks drive their controls from ideal 100 ps sources, not through kit buffers, and the amplifier
+deck sets its held input through an ideal switch, to keep a run near 40 CPU-seconds. Sampling and the wake-up readings use the same noise on the held input.
 
 - **Wake-up reading noise (review case C9), from the model's parameters.** The calibration short
   leaves sqrt(2kT/C) on the top plates, the amplifier adds its input noise over the amplify time, and
@@ -306,8 +306,9 @@ decks drive their controls from ideal 100 ps sources, not through kit buffers, t
 - **Most of a run is netlist expansion.** ngspice spends about 9 s expanding cdac2 and 6 s expanding
   cdac1, because each cdac_bit nests a booster and kit devices two levels down; the same drivers at
   the top level expand in a tenth of that. The comparators therefore come from frozen operating
-  points rather than a transient ramp. One run takes 43 CPU-seconds at each corner (about 15 s of
-  it in Icarus, where the controller alone costs about 0.75 ms a conversion).
+  points rather than a transient ramp. One run takes 43 CPU-seconds at each corner when run alone,
+  of which 10 to 15 s are Icarus's 12,500 conversions (the controller alone costs 0.5 to 0.75 ms a
+  conversion there).
 
 The figures of one run each, no mismatch (`signoff sim signoff/bampipe.toml model --corner X
 --samples 0` on commit ce819eb):
