@@ -6,7 +6,7 @@ RTL := rtl/bampipe_ctrl.sv
 COSIM := $(BUILD)/cosim/bampipe_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps lint synth-check cosim layout layout-png chain sine step-check crossed noise pytest test clean
+.PHONY: all deps lint synth-check cosim layout layout-png chain sine step-check crossed noise datasheet pytest test clean
 
 all: deps lint synth-check cosim layout
 
@@ -77,6 +77,14 @@ crossed: all
 	  signoff sim signoff/sweeps/crossed.toml $$bench > $(BUILD)/crossed/$$bench.log 2>&1 || status=1; \
 	  grep -h "^row" $(BUILD)/crossed/$$bench.log || { echo "$$bench: no row printed"; status=1; }; \
 	done; exit $$status
+
+# the datasheet's results table and plots from a finished run: make datasheet RUN=<checkout of the run>
+RUN ?= .
+
+datasheet:
+	@python3 -c "import numpy, matplotlib" 2>/dev/null || python3 -m pip install --quiet --no-input numpy matplotlib
+	python3 doc/datasheet_table.py $(RUN)
+	python3 doc/plots.py all $(RUN)
 
 pytest:
 	python3 -m pytest -q tests

@@ -145,3 +145,4 @@ Runs outside CI, whose results are recorded in the design notes:
 | make crossed | each block's shortest bench at eight crossed corners of process, supply, temperature and passives |
 | make noise | .noise of the amplifier and cmp2 at frozen bias points, for the wake-up reading-noise estimate |
 | make layout-png | the pictures of the drawn cells in doc/ |
+| make datasheet RUN=dir | the datasheet's results table and plots from the finished run in the checkout dir |
