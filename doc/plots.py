@@ -8,6 +8,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import sine  # noqa: E402
+from chain import BenchError, parse_records  # noqa: E402
+from datasheet_table import TableError, extracted_cells, run_commit  # noqa: E402
 
 CODES = 1024
 FULL_SCALE_POWER = (CODES / 2) ** 2 / 2  # a full-scale sine in codes
@@ -68,9 +71,6 @@ def read_codes(path, expected=None):
 
 def transistor_sine_codes(folder):
     """The 32 codes of the sine bench, joined from its two halves as the bench joins them."""
-    from chain import BenchError, parse_records
-    import sine
-
     halves = []
     for name in ("sine_first.log", "sine_second.log"):
         path = Path(folder) / name
@@ -237,8 +237,6 @@ def model_folder(run):
 
 
 def netlist_text(bench_folder):
-    from datasheet_table import extracted_cells
-
     cells = extracted_cells(bench_folder)
     if cells is None:
         raise PlotError(f"{bench_folder}: no cells.spice in the run")
@@ -267,7 +265,6 @@ def main():
 
     try:
         if arguments.label is None:
-            from datasheet_table import TableError, run_commit
             try:
                 arguments.label = f"run of {run_commit(arguments.run)}"
             except TableError as error:

@@ -11,6 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "doc"))
 import datasheet_table as table  # noqa: E402
 import plots  # noqa: E402
+import chain  # noqa: E402  (on the path that plots sets)
 
 
 # CODE DENSITY
@@ -349,3 +350,27 @@ def test_insert_between_markers(tmp_path):
     document.write_text("no markers\n")
     with pytest.raises(table.TableError):
         table.insert(document, "x")
+
+
+# TRANSISTOR SINE LOGS
+
+def code_log(codes, first_period=14):
+    lines = ["Circuit: bampipe sine"]
+    for index, code in enumerate(codes):
+        time = chain.FIRST_C0_NS + chain.CODE_AFTER_C0_NS + (first_period + index + 1) * chain.PERIOD_NS
+        lines.append(f"CODE {time:.3f} {code} 0")
+    return "\n".join(lines) + "\n"
+
+
+def test_sine_halves_join_in_order(tmp_path):
+    (tmp_path / "sine_first.log").write_text(code_log(range(100, 116)))
+    (tmp_path / "sine_second.log").write_text(code_log(range(200, 216)))
+    codes = plots.transistor_sine_codes(tmp_path)
+    assert list(codes) == list(range(100, 116)) + list(range(200, 216))
+
+
+def test_sine_half_with_missing_code_fails(tmp_path):
+    (tmp_path / "sine_first.log").write_text(code_log(range(100, 116)))
+    (tmp_path / "sine_second.log").write_text(code_log(range(200, 215)))
+    with pytest.raises(plots.PlotError, match="sine_second"):
+        plots.transistor_sine_codes(tmp_path)
