@@ -32,8 +32,8 @@ with D1 in 0..31 and D2 in 0..127.
 | calerr | out | the wake-up weight fell outside 44 to 88 stage-2 codes |
 
 One code is 1.8*alpha/1024 V, where alpha = Ctot1/(Ctot1+Cp1) is the stage-1 array's share of its
-top-plate capacitance (0.939 at tt). The +-0.8 V input therefore spans about 95 % of the code range,
-which leaves room for the references' and the array's tolerances.
+top-plate capacitance. The converter's span is therefore +-0.9*alpha V, and the +-0.8 V input stays
+inside it at every corner as long as alpha is at least 0.9 (row stage1_alpha).
 
 ## Timing
 
@@ -66,10 +66,11 @@ redundant decision absorb them.
 pd is taken in on clk_samp by two flip-flops. When it is released the logic holds the samplers off and
 shorts the stage-1 top plates to vcm, which gives a mid-scale input. It lets the bias settle for one
 conversion and then forces the stage-1 codes 15 and 16 once each at the four dither states (0, 1/4,
-1/2 and 3/4 of a stage-2 code), eight conversions in all. W is the mean of the eight differences, in
-steps of 1/8 code. A W outside 44 to 88 is clamped and raises calerr. dvalid stays low until the first
-valid code, which came out in the 13th conversion after release at every corner of the run below
-(limit 16). That run read W = 66.75 at tt, 62.5 at slow and 69.75 at fast, with calerr low.
+1/2 and 3/4 of a stage-2 code), eight conversions in all. W is the mean of the four differences
+D2(15) - D2(16), in steps of 1/8 code. A W outside 44 to 88 is clamped and raises calerr. dvalid stays
+low until the first valid code. In the CI run of commit 9e2a8cf the first valid code came out in the
+13th conversion after release at every corner (limit 16), and the chain read W = 66.75 at tt, 62.5 at
+slow and 69.75 at fast, with calerr low.
 
 When pd is asserted the logic finishes the conversion in progress and parks every analog block: the
 amplifier off, the comparators disabled, the samplers off and both CDACs at vcm. A flip-flop on the
