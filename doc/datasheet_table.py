@@ -70,25 +70,25 @@ def read_values(path, known_rows, corner_names):
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != VALUES_HEADER:
         raise TableError(f"{path}: header is not {','.join(VALUES_HEADER)}")
-    for number, fields in enumerate(lines[1:], 2):
+    for line_number, fields in enumerate(lines[1:], 2):
         if not fields:
             continue
         if len(fields) != len(VALUES_HEADER):
-            raise TableError(f"{path}:{number}: {len(fields)} fields, {len(VALUES_HEADER)} expected")
+            raise TableError(f"{path}:{line_number}: {len(fields)} fields, {len(VALUES_HEADER)} expected")
         row, where, value, _, netlist = fields
         if row not in known_rows:
-            raise TableError(f"{path}:{number}: row {row!r} is in no configuration")
+            raise TableError(f"{path}:{line_number}: row {row!r} is in no configuration")
         corner = where.split(",")[0].strip()
         if corner not in corner_names:
-            raise TableError(f"{path}:{number}: unknown corner in {where!r}")
+            raise TableError(f"{path}:{line_number}: unknown corner in {where!r}")
         try:
-            number_value = float(value)
+            value_number = float(value)
         except ValueError:
-            raise TableError(f"{path}:{number}: value {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise TableError(f"{path}:{number}: value {value!r} is not finite")
+            raise TableError(f"{path}:{line_number}: value {value!r} is not a number") from None
+        if not math.isfinite(value_number):
+            raise TableError(f"{path}:{line_number}: value {value!r} is not finite")
         entry = values.setdefault(row, {}).setdefault(corner, {"values": [], "where": where})
-        entry["values"].append(number_value)
+        entry["values"].append(value_number)
         entry["netlist"] = netlist
     return values
 
@@ -144,7 +144,7 @@ def source(row, run):
 
 # FORMATTING
 
-def number(value):
+def format_number(value):
     if value == 0:
         return "0"
     if abs(value) >= 1000:
@@ -155,11 +155,11 @@ def number(value):
 def limit(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
-        text = f"{number(row['min'])} to {number(row['max'])}{unit}"
+        text = f"{format_number(row['min'])} to {format_number(row['max'])}{unit}"
     elif "max" in row:
-        text = f"<= {number(row['max'])}{unit}"
+        text = f"<= {format_number(row['max'])}{unit}"
     elif "min" in row:
-        text = f">= {number(row['min'])}{unit}"
+        text = f">= {format_number(row['min'])}{unit}"
     else:
         text = "printed only"
     if row.get("samples"):
@@ -177,8 +177,8 @@ def corner_cell(row, corner, values):
         return "no value" if corner in wanted else "n/a"
     band = sorted(found["values"])
     if len(band) == 1:
-        return number(band[0])
-    return f"{number(band[0])} to {number(band[-1])}"
+        return format_number(band[0])
+    return f"{format_number(band[0])} to {format_number(band[-1])}"
 
 
 def result_cell(row, results, values):
@@ -251,7 +251,8 @@ def run_commit(run):
 
 
 def corner_text(corner):
-    text = f"{corner['name']} ({corner['process']}, {number(corner['vdd'])} V, {number(corner['temp'])} C"
+    text = (f"{corner['name']} ({corner['process']}, {format_number(corner['vdd'])} V, "
+            f"{format_number(corner['temp'])} C")
     if corner.get("res"):
         text += f", {corner['res']} R and C"
     return text + ")"
@@ -309,8 +310,8 @@ def table(run, commit, command):
         figures = reports[name]["figures"]
         area = figures.get(f"{name}.area_um2")
         wiring = figures.get(f"{name}.wiring_fF")
-        lines.append(f"| {name} | {number(area) + ' um2' if area else 'no value'} | "
-                     f"{number(wiring) + ' fF' if wiring else 'no value'} | "
+        lines.append(f"| {name} | {format_number(area) + ' um2' if area else 'no value'} | "
+                     f"{format_number(wiring) + ' fF' if wiring else 'no value'} | "
                      f"{check_text(checks, 'drc')} | {check_text(checks, 'lvs')} | "
                      f"{fault_text(checks)} |")
     lines += ["", END]
