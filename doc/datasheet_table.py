@@ -78,7 +78,9 @@ def read_values(path, known_rows, corner_names):
         row, where, value, _, netlist = fields
         if row not in known_rows:
             raise TableError(f"{path}:{line_number}: row {row!r} is in no configuration")
-        corner = where.split(",")[0].strip()
+        # "tt", "tt sample 3" for a row that every sample must hold, "tt, 3sigma of 30 samples"
+        match = re.match(r"^(\w+)(, .+| sample \d+)?$", where)
+        corner = match.group(1) if match else None
         if corner not in corner_names:
             raise TableError(f"{path}:{line_number}: unknown corner in {where!r}")
         try:
@@ -123,23 +125,27 @@ def extracted_cells(bench_folder):
 
 def source(row, run):
     bench = row["figure"].split(".")[0]
-    if bench in SOURCE_OF_BENCH:
-        return SOURCE_OF_BENCH[bench]
     if row["config"] != "bampipe":
         return "extracted"
     cells = extracted_cells(Path(run) / "build/signoff/bampipe/spec" / bench)
+    if bench in SOURCE_OF_BENCH:
+        if bench == "model" and cells is not None:
+            return f"model, parameters from {netlist_text(cells)}"
+        return SOURCE_OF_BENCH[bench]
     if cells is None:
         return "not run"
+    if row["name"] == "model_agree":
+        return "model against " + netlist_text(cells)
+    return netlist_text(cells)
+
+
+def netlist_text(cells):
     extracted, schematic = cells
     if not extracted:
-        text = "schematic"
-    elif not schematic:
-        text = "extracted"
-    else:
-        text = "schematic, " + " and ".join(sorted(extracted)) + " extracted"
-    if row["name"] == "model_agree":
-        text = "model against " + text
-    return text
+        return "schematic"
+    if not schematic:
+        return "extracted"
+    return "schematic, " + " and ".join(sorted(extracted)) + " extracted"
 
 
 # FORMATTING

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import sine  # noqa: E402
 from chain import BenchError, parse_records  # noqa: E402
+import datasheet_table  # noqa: E402
 from datasheet_table import TableError, extracted_cells, run_commit  # noqa: E402
 
 CODES = 1024
@@ -187,7 +188,7 @@ def plot_linearity(counts, stimulus, source, path):
     transfer.set_ylabel("output code")
     transfer.set_title("transfer")
 
-    dnl_axis.plot(result["codes"], result["dnl"])
+    dnl_axis.plot(result["codes"], result["dnl"], ".", markersize=1.5)
     dnl_axis.set_ylabel("DNL (LSB)")
     dnl_axis.set_title(f"DNL {worst(result['dnl']):+.2f}, INL {worst(result['inl']):+.2f} LSB")
     inl_axis.plot(result["inl_codes"], result["inl"])
@@ -240,8 +241,7 @@ def netlist_text(bench_folder):
     cells = extracted_cells(bench_folder)
     if cells is None:
         raise PlotError(f"{bench_folder}: no cells.spice in the run")
-    extracted = sorted(cells[0])
-    return " and ".join(extracted) + " extracted" if extracted else "schematic"
+    return datasheet_table.netlist_text(cells)
 
 
 def sine_folder(run):

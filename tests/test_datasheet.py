@@ -239,6 +239,9 @@ frame,fast,1.714,LSB,schematic
 cmp1_offset,"tt, 3sigma of 30 samples",7.66,mV,schematic
 cmp1_offset,"tt, 3sigma of 30 samples",-6.90,mV,schematic
 amplify_time,tt,6.5,ns,schematic
+sndr,tt sample 1,56.1,dB,schematic
+sndr,tt sample 2,55.2,dB,schematic
+sndr,slow sample 1,57.0,dB,schematic
 """
 
 REPORT_ITEMS = [
@@ -300,8 +303,19 @@ def test_table_values_limits_and_sources(tmp_path):
     assert rows["cmp2_row (cmp2 drawn)"][6] == "extracted"
 
 
+def test_samples_give_a_band_per_corner(tmp_path):
+    make_run(tmp_path)
+    model = tmp_path / "build/signoff/bampipe/spec/model/tt_sample_1"
+    model.mkdir(parents=True)
+    (model / "cells.spice").write_text("* resamp, extracted by Magic\n* cdac1\n")
+    sndr = table_rows(table.table(tmp_path, "abc1234", "x"))["sndr"]
+    assert sndr[3:6] == ["55.2 to 56.1", "57", "no value"]
+    assert sndr[6] == "model, parameters from schematic, resamp extracted"
+
+
 def test_missing_row_is_shown_missing(tmp_path):
-    text = table.table(make_run(tmp_path), "abc1234", "bash .ci/run")
+    make_run(tmp_path, "".join(line for line in VALUES.splitlines(True) if not line.startswith("sndr")))
+    text = table.table(tmp_path, "abc1234", "bash .ci/run")
     sndr = table_rows(text)["sndr"]
     assert sndr[3:6] == ["no value", "no value", "no value"]
     assert sndr[6] == "model"

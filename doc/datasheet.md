@@ -195,10 +195,25 @@ sine bench's logs of the run named in its title, the same run as the table.
 
 ### Model: transfer, linearity and spectrum
 
-The model's code density (transfer, DNL and INL) and its 4096-sample spectrum are drawn by
-`python3 doc/plots.py linearity RUN` and `python3 doc/plots.py spectrum RUN` from the model bench's
-density.txt and sine_codes.txt at tt. The run that the table reads has no model bench, so neither
-plot exists yet.
+The real-number model runs the real control logic, with its parameters taken from block decks of the
+same corner (schematic cells, amplifier and cmp2 extracted) and its noise an estimate from .noise at
+frozen bias points, applied as seeded random numbers. The two plots below come from its nominal draw
+at tt (no mismatch) in `signoff sim signoff/bampipe.toml model --corner tt` on commit ff53d77, the
+model of commit ce819eb. They are not from the run that the table reads, which has no model bench.
+
+![code density of the model](linearity.png)
+
+A ramp 2 % past both ends of the span, eight samples a nominal LSB, after the wake-up with noise on.
+DNL and INL are taken from the end-point line of codes 1 to 1022, the two end codes being open. The
+DNL sits near +0.38 and -0.12 LSB because the combination rounds (D2 - 63.5)*32/W to whole codes, so
+with W near 69 an output code holds either two or three stage-2 codes, and eight samples a code
+resolve the DNL in steps of 1/8 LSB. Plot made by `python3 doc/plots.py linearity RUN` from the model
+bench's density.txt at tt.
+
+![spectrum of the model](spectrum_model.png)
+
+4096 coherent samples of a -1 dBFS sine at 4.69 MHz (1921 cycles), noise on. Plot made by
+`python3 doc/plots.py spectrum RUN` from the model bench's sine_codes.txt at tt.
 
 ### Layout
 
