@@ -13,11 +13,21 @@ import datasheet_table as table  # noqa: E402
 import plots  # noqa: E402
 import chain  # noqa: E402  (on the path that plots sets)
 
+sys.path.insert(0, str(CASES))
+import ideal_converter  # noqa: E402
+
 
 # CODE DENSITY
 
 def flat_counts(count=100):
     return np.full(plots.CODES, float(count))
+
+
+def test_cases_are_the_generator_output():
+    counts = plots.read_density(CASES / "ideal_density.txt")
+    codes = plots.read_codes(CASES / "ideal_sine_codes.txt", expected=4096)
+    assert list(counts) == list(ideal_converter.ramp_density())
+    assert list(codes) == list(ideal_converter.sine_codes())
 
 
 def test_ideal_density_is_flat():
