@@ -5,7 +5,11 @@ import re
 import statistics
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -320,14 +324,38 @@ def step_check(header, netlist, workdir, corner, vdd, max_step_ns):
     print(f"step_moved_lsb = {max(abs(first - second) for first, second in zip(usual, other))}")
 
 
+def model_ramp(header, netlist, workdir, corner, vdd):
+    """The model's codes for the ramp deck's levels, noise off, from block decks of this corner."""
+    seed = os.environ.get("SIGNOFF_SEED")
+    if seed is None:
+        raise BenchError("SIGNOFF_SEED is not set")
+    try:
+        parameters = model.extract_parameters(header, netlist, workdir / "model", corner, vdd, int(seed))
+        return model.model_ramp_codes(parameters, [ramp_level(index) for index in range(RAMP_POINTS)],
+                                      workdir / "model")
+    except model.BenchError as error:
+        raise BenchError(f"model: {error}") from None
+
+
+def model_difference(model_codes, transistor_codes):
+    """Largest distance between the model's and the transistors' ramp codes, in LSB."""
+    if len(model_codes) != len(transistor_codes) or not model_codes:
+        raise BenchError("the model and the transistors give different numbers of ramp codes")
+    return max(abs(first - second) for first, second in zip(model_codes, transistor_codes))
+
+
 def main():
     try:
         header, netlist, workdir, corner, vdd = bench_environment()
         if "CHAIN_MAX_STEP_NS" in os.environ:
             step_check(header, netlist, workdir, corner, vdd, float(os.environ["CHAIN_MAX_STEP_NS"]))
             return 0
-        wake_text, ramp_text = run_ngspice([("wake", wake_deck(header, netlist, vdd, corner)),
-                                            ("ramp", ramp_deck(header, netlist, vdd, corner))], workdir)
+        # the model's block decks run beside the two long decks
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            model_job = pool.submit(model_ramp, header, netlist, workdir, corner, vdd)
+            wake_text, ramp_text = run_ngspice([("wake", wake_deck(header, netlist, vdd, corner)),
+                                                ("ramp", ramp_deck(header, netlist, vdd, corner))], workdir)
+            model_codes = model_job.result()
         codes, weights, unknown_wake, readings, measures = parse_records(wake_text)
         ramp_records, ramp_weights, unknown_ramp, _, ramp_measures = parse_records(ramp_text)
         if not codes or not ramp_records:
@@ -340,6 +368,7 @@ def main():
         inl, span = ramp_figures(ramp)
         stages = ramp_points(stage_codes(ramp_text))
         power_uw, pd_ua = supply_figures({**measures, **ramp_measures}, vdd)
+        model_diff = model_difference(model_codes, ramp)
         unknown = (unknown_bits(unknown_wake, (RESET_END_NS, WAKE_RELEASE_NS))
                    + unknown_bits(unknown_ramp, idle_window()))
     except (BenchError, OSError, ValueError) as error:
@@ -352,6 +381,9 @@ def main():
     print(f"power_uw = {power_uw:.2f}")
     print(f"pd_ua = {pd_ua:.4f}")
     print(f"unknown_bits = {unknown}")
+    print(f"model_diff_lsb = {model_diff}")
+    for index, code in enumerate(model_codes):
+        print(f"model_code_{index} = {code}")
     print(f"weight = {weights[-1][1]:.3f}")
     print(f"calerr = {weights[-1][2]}")
     print(f"weight_ramp = {ramp_weights[-1][1]:.3f}")

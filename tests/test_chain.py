@@ -187,3 +187,15 @@ def test_cosim_path_with_capitals_fails():
     chain.check_cosim_path(Path("/work/main/build/cosim/bampipe_ctrl_cosim.vvp"))
     with pytest.raises(chain.BenchError):
         chain.check_cosim_path(Path("/tmp/Work/build/cosim/bampipe_ctrl_cosim.vvp"))
+
+
+def test_model_difference_is_the_largest_distance():
+    assert chain.model_difference([10, 20, 31], [10, 22, 30]) == 2
+    assert chain.model_difference([10, 22, 30], [10, 20, 31]) == 2
+
+
+def test_model_difference_needs_every_code():
+    with pytest.raises(chain.BenchError):
+        chain.model_difference([10, 20], [10, 20, 30])
+    with pytest.raises(chain.BenchError):
+        chain.model_difference([], [])
