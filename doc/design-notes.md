@@ -382,6 +382,19 @@ cmp2 extracted).
 
 ## Simulation accuracy
 
+- **Device bypass in the chain and sine decks.** Device evaluation takes three quarters of a chain
+  deck's time (181 of 242 s in a 600 ns stretch of the wake-up deck at tt, 29,000 Newton iterations
+  at about 6 ms each). With `bypass=1` a 300 ns stretch in power-down took the same 9,640 iterations
+  and a third less load time (32 against 46 s, 87 against 99 s in all). Both decks of the chain at tt
+  were run again with it on the cells of commit 9e2a8cf, against that commit's CI run: W 66.75 and all
+  eight ramp codes equal (41 ... 983), the active supply currents within 0.05 %, the power-down vdd
+  current 0.49 against 0.47 uA, and the wake-up deck's DC code 642 in place of 641 from the third
+  code on (its input sits on that code edge: the CI run read one 642 too). The chain and sine decks
+  now set it; the block decks and the resamp bench do not. The whole runs took 1316 and 1291 CPU-s
+  on a loaded machine, so their saving is not measured.
+- **The sine bench counted the Nyquist bin twice.** The one-sided spectrum of 32 samples has no
+  mirror image at bin 16, so its power is now halved before the noise is summed. On the codes of the
+  CI run of 9e2a8cf this reads 56.75 dB in place of the 56.67 dB that run printed.
 - **cmp2 made 6 wrong decisions of 21 at slow, with inputs up to 34 mV, in the cdac2 deck.** The
   comparators alone were right. The deck let ngspice take steps of up to 0.5 ns with its default
   truncation tolerance, and the regeneration was integrated wrongly. A 0.1 ns step limit or
