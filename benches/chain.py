@@ -326,9 +326,10 @@ def step_check(header, netlist, workdir, corner, vdd, max_step_ns):
 
 def model_ramp(header, netlist, workdir, corner, vdd):
     """The model's codes for the ramp deck's levels, noise off, from block decks of this corner."""
-    seed = os.environ.get("SIGNOFF_SEED")
-    if seed is None:
-        raise BenchError("SIGNOFF_SEED is not set")
+    # a nominal run has an empty seed; the seed only picks the noise, which is off here
+    seed = os.environ.get("SIGNOFF_SEED") or "0"
+    if not seed.isdigit():
+        raise BenchError(f"garbled SIGNOFF_SEED {seed!r}")
     try:
         parameters = model.extract_parameters(header, netlist, workdir / "model", corner, vdd, int(seed))
         return model.model_ramp_codes(parameters, [ramp_level(index) for index in range(RAMP_POINTS)],
