@@ -2,11 +2,11 @@
 
 SHELL := /bin/bash
 BUILD := build
-RTL := rtl/bampipe_ctrl.sv
+RTL := rtl/bampipe_ctrl.sv rtl/bampipe_adder.sv rtl/bampipe_clock_gate.sv
 COSIM := $(BUILD)/cosim/bampipe_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps lint synth-check cosim layout layout-png chain sine step-check crossed noise pytest test clean
+.PHONY: all deps lint synth-check cosim flow logic-trace layout layout-png chain sine step-check crossed noise pytest test clean
 
 all: deps lint synth-check cosim layout
 
@@ -28,6 +28,21 @@ $(COSIM): rtl/bampipe_ctrl_cosim.sv $(RTL) | $(BUILD)/cosim
 
 $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/layout:
 	mkdir -p $@
+
+# the control logic routed by the kit's stock ORFS on two threads, afresh each time
+FLOW_DONE := $(BUILD)/flow/results/sky130hd/bampipe_ctrl/base/6_final.odb
+
+flow: $(FLOW_DONE)
+
+$(FLOW_DONE): $(RTL) flow/config.mk flow/constraint.sdc flow/run.sh
+	bash flow/run.sh
+
+# the logic bench's input trace: the chain's stimulus on the RTL with an ideal converter
+logic-trace: | $(BUILD)/cosim
+	iverilog -g2012 -Wall -o $(BUILD)/cosim/logic_trace.vvp tests/cases/logic_trace_tb.sv rtl/bampipe_ctrl_cosim.sv $(RTL)
+	{ echo "* written by make logic-trace: tests/cases/logic_trace_tb.sv on the RTL, an ideal converter in place of the transistors"; \
+	  vvp -n $(BUILD)/cosim/logic_trace.vvp; } > tests/cases/logic_trace.log
+	grep -q "^WINDOW pd" tests/cases/logic_trace.log
 
 # drawn cells: each Magic script places the kit's devices and writes NAME.gds in its working folder
 PYTHON_EXE ?= python3
@@ -82,7 +97,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # the configurations run side by side, each into its own log, printed in turn
-test: all pytest
+test: all flow pytest
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  { signoff run $$config > $(BUILD)/$$name.signoff.log 2>&1; echo $$? > $(BUILD)/$$name.status; } & \

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD_NS = 100.0
 FIRST_C0_NS = 101.05          # first clk_bit rising edge that starts a c0, at the 50% point
-CODE_AFTER_C0_NS = 28.125     # codes are taken at the falling edge of c4 of the next period
+CODE_AFTER_C0_NS = 40.625     # codes are taken at the falling edge of c6 of the next period
 SAMPLE_AFTER_C0_NS = 21.875   # sampling instant, the falling edge of clk_samp in c3
 INPUT_STEP_AFTER_C0_NS = 30.0
 RESET_END_NS = 40.0
@@ -230,7 +230,7 @@ vpd_src pd_src 0 pwl(0 {vdd} {WAKE_RELEASE_NS}n {vdd} {WAKE_RELEASE_NS + 0.1}n 0
 .save i(vdd) i(vrefp_src) i(vcm_src) i(vrefn_src)"""
     control = supply_measures("run", period_start(first + POWER_AFTER_RELEASE[0]),
                               period_start(first + POWER_AFTER_RELEASE[1]))
-    end = period_start(last_dc + 1) + 40.0
+    end = period_start(last_dc + 1) + CODE_AFTER_C0_NS + 1.0
     return core_deck("bampipe wake-up", header, netlist, corner, stimulus, end, control)
 
 

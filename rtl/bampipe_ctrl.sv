@@ -27,6 +27,7 @@ module bampipe_ctrl (
   output logic       calerr
 );
 
+
   // POWER-DOWN SYNCHRONISER AND CLOCK STOP
   // pd is taken on clk_samp so that no flop toggles at 160 MHz while the macro sleeps.
   logic pd_meta, pd_sync, parked, run;
@@ -36,28 +37,40 @@ module bampipe_ctrl (
     else        {pd_sync, pd_meta} <= {pd_meta, pd};
 
   // clk_samp falls together with clk_bit, so the gate enable only moves while clk_bit is low.
+  // This AND is the only gate input on the free-running clk_bit; every other gate hangs behind it.
   always_ff @(negedge clk_samp or negedge rst_n)
     if (!rst_n) run <= 1'b0;
     else        run <= !(pd_sync && parked);
 
   logic clk;
-  assign clk    = clk_bit & run;
+`ifdef BAMPIPE_KIT_GATES
+  // a kit cell, so that synthesis keeps it a plain AND with one input on clk_bit
+  sky130_fd_sc_hd__and2_2 clock_stop (.A(clk_bit), .B(run), .X(clk));
+`else
+  assign clk = clk_bit & run;
+`endif
   assign clk_en = run;
 
   // CYCLE COUNTER
-  // The first rising edge that sees clk_samp high starts c0.
+  // The first rising edge that sees clk_samp high starts c0, so the edge after it starts c1.
+  // clk_samp is only taken into a flop: a decode from it would leave half a cycle for the gate enables.
   logic [3:0] cycle, next_cycle;
-  logic       samp_seen;
+  logic       samp_now, samp_before;
+  logic       pd_seen;              // pd_sync on clk, so that no path from clk_samp has half a cycle
 
-  always_comb next_cycle = (clk_samp && !samp_seen) ? 4'd0 : cycle + 4'd1;
+  always_comb next_cycle = (samp_now && !samp_before) ? 4'd1 : cycle + 4'd1;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      cycle     <= 4'd3;
-      samp_seen <= 1'b1;
+      cycle       <= 4'd3;
+      samp_now    <= 1'b1;
+      samp_before <= 1'b1;
+      pd_seen     <= 1'b1;
     end else begin
-      cycle     <= next_cycle;
-      samp_seen <= clk_samp;
+      cycle       <= next_cycle;
+      samp_now    <= clk_samp;
+      samp_before <= samp_now;
+      pd_seen     <= pd_sync;
     end
 
   // SLOT SEQUENCE
@@ -75,14 +88,16 @@ module bampipe_ctrl (
 
   kind_t      kind_next;
   logic [3:0] slot_next;
+  logic       track_edge, clk_sequence;
 
-  assign parked = (kind == PARK);
+  assign parked     = (kind == PARK);
+  assign track_edge = (next_cycle == 4'd12);
 
   always_comb begin
     kind_next = kind;
     slot_next = slot;
-    if (next_cycle == 4'd12) begin
-      if (pd_sync) begin
+    if (track_edge) begin
+      if (pd_seen) begin
         kind_next = PARK;
         slot_next = 4'd0;
       end else if (kind == PARK) begin
@@ -96,19 +111,19 @@ module bampipe_ctrl (
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n)
+  bampipe_clock_gate gate_sequence (.clk(clk), .enable(track_edge), .gated(clk_sequence));
+
+  always_ff @(posedge clk_sequence or negedge rst_n)
     if (!rst_n) begin
-      kind          <= PARK;
-      slot          <= 4'd0;
-      stage2_kind   <= PARK;
-      stage2_high   <= 1'b0;
+      kind        <= PARK;
+      slot        <= 4'd0;
+      stage2_kind <= PARK;
+      stage2_high <= 1'b0;
     end else begin
-      kind <= kind_next;
-      slot <= slot_next;
-      if (next_cycle == 4'd12) begin
-        stage2_kind   <= kind;
-        stage2_high   <= force_high;
-      end
+      kind        <= kind_next;
+      slot        <= slot_next;
+      stage2_kind <= kind;
+      stage2_high <= force_high;
     end
 
   logic [2:0] force_index;
@@ -118,7 +133,7 @@ module bampipe_ctrl (
 
   // ANALOG CONTROLS
   // Registered at the edge that starts next_cycle; pointers and enables go out a cycle ahead.
-  logic forced, active;
+  logic forced, active, convert_ok, output_edge;
   assign forced = (kind_next == FORCE);
   assign active = (kind_next != PARK);
 
@@ -127,7 +142,21 @@ module bampipe_ctrl (
                            : (c >= 4'(first) || c <= 4'(last));
   endfunction
 
+  // Each control group is clocked only at the edges where one of its flops can change: stage 1 at
+  // c2-c8, c11 and c12, stage 2 at c11-c4 and c9. kind_next moves only at c12, which both include.
+  logic stage1_edge, stage2_edge, clk_stage1, clk_stage2;
+
+  assign stage1_edge = in_cycles(next_cycle, 2, 8) || in_cycles(next_cycle, 11, 12);
+  assign stage2_edge = in_cycles(next_cycle, 11, 4) || (next_cycle == 4'd9);
+
+  bampipe_clock_gate gate_stage1 (.clk(clk), .enable(stage1_edge), .gated(clk_stage1));
+  bampipe_clock_gate gate_stage2 (.clk(clk), .enable(stage2_edge), .gated(clk_stage2));
+
   always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) da_en <= 1'b0;
+    else        da_en <= !pd_seen;
+
+  always_ff @(posedge clk_stage1 or negedge rst_n)
     if (!rst_n) begin
       bs_en  <= 1'b0;
       cal    <= 1'b0;
@@ -135,15 +164,8 @@ module bampipe_ctrl (
       frc1   <= 1'b0;
       en1    <= 1'b0;
       ptr1   <= 5'd0;
-      da_en  <= 1'b0;
-      amp    <= 1'b0;
-      smp2   <= 1'b0;
-      rst2   <= 1'b1;
-      en2    <= 1'b0;
-      ptr2   <= 7'd0;
-      dth    <= 2'd0;
+      dvalid <= 1'b0;
     end else begin
-      da_en <= !pd_sync;
       bs_en <= (kind_next == CONVERT);
       cal   <= active && (kind_next != CONVERT) && in_cycles(next_cycle, 12, 2);
       rst1  <= !active || in_cycles(next_cycle, 12, 2);
@@ -157,6 +179,19 @@ module bampipe_ctrl (
       else
         ptr1 <= 5'd0;
 
+      // high for the one cycle that starts with the output edge, c6
+      dvalid <= output_edge;
+    end
+
+  always_ff @(posedge clk_stage2 or negedge rst_n)
+    if (!rst_n) begin
+      amp  <= 1'b0;
+      smp2 <= 1'b0;
+      rst2 <= 1'b1;
+      en2  <= 1'b0;
+      ptr2 <= 7'd0;
+      dth  <= 2'd0;
+    end else begin
       amp  <= active && in_cycles(next_cycle, 9, 11);
       smp2 <= active && in_cycles(next_cycle, 4, 10);
       rst2 <= !active || in_cycles(next_cycle, 3, 10);
@@ -169,129 +204,182 @@ module bampipe_ctrl (
     end
 
   // READ-BACK
-  logic [4:0] code1, code1_held;
+  // code1 is read at the c10 edge and code2 at the c3 edge, each into its own register group.
+  logic [4:0] code1;
   logic [6:0] code2;
-  logic       code2_new;
+  logic       read1_edge, read2_edge, clk_read1, clk_read2;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      code1      <= 5'd0;
-      code1_held <= 5'd0;
-      code2      <= 7'd0;
-      code2_new  <= 1'b0;
-    end else begin
-      if (next_cycle == 4'd10) code1 <= q1;
-      code2_new <= 1'b0;
-      if (next_cycle == 4'd3) begin
-        code2      <= q2;
-        code1_held <= code1;
-        code2_new  <= (stage2_kind != PARK);
-      end
-    end
+  assign read1_edge = (next_cycle == 4'd10);
+  assign read2_edge = (next_cycle == 4'd3);
+
+  bampipe_clock_gate gate_read1 (.clk(clk), .enable(read1_edge), .gated(clk_read1));
+  bampipe_clock_gate gate_read2 (.clk(clk), .enable(read2_edge), .gated(clk_read2));
+
+  always_ff @(posedge clk_read1 or negedge rst_n)
+    if (!rst_n) code1 <= 5'd0;
+    else        code1 <= q1;
+
+  always_ff @(posedge clk_read2 or negedge rst_n)
+    if (!rst_n) code2 <= 7'd0;
+    else        code2 <= q2;
 
   // WAKE-UP WEIGHT
-  // W8 = 8*W = 2*(sum of D2 at code 15 - sum at code 16) over the four dither states.
-  logic [9:0]  sum_low, sum_high;   // code 15, code 16
+  // W8 = 8*W = 2*(sum of D2 at code 15 - sum at code 16) over the four dither states, then
+  // R = 2^18/W8 one quotient bit a cycle, then offset = 1024 - 127*R + 16*2048 (the rounding,
+  // the centring of D2 and the mid-step 16). One adder deep a cycle: the slow corner needs it.
+  typedef enum logic [2:0] {GATHER, CLAMP, DIVIDE, CENTRE, DONE} weight_step_t;
+
+  weight_step_t weight_step;
   logic [3:0]  readings;
-  logic signed [11:0] weight_raw;
+  logic signed [10:0] weight_diff;  // sum at code 15 less sum at code 16, W8/2
   logic [9:0]  weight8;             // W in steps of 1/8 code
-
-  assign weight_raw = 12'(signed'({2'b00, sum_low}) - signed'({2'b00, sum_high})) <<< 1;
-
-  // RECIPROCAL 2^18/W8, one quotient bit a cycle
-  logic [9:0]  dividend;            // low bits of 2^18 + W8/2; the high bits start the remainder
-  logic [9:0]  remainder_q, reciprocal;
+  logic        clamped;             // W fell outside 44..88; calerr shows it with the codes
+  logic [9:0]  dividend;            // low bits of 2^18 + W8/2, shifted out MSB first
+  logic [9:0]  remainder_q, reciprocal;  // the quotient shifts in at the bottom
   logic [3:0]  div_step;
-  logic        div_busy;
+  logic signed [17:0] offset;
 
-  logic [10:0] trial;
-  assign trial = {remainder_q, dividend[div_step]};
+  logic weight_clear, weight_add, weight_busy, clk_weight;
+  assign weight_clear = (next_cycle == 4'd4) && (stage2_kind == SETTLE);
+  assign weight_add   = (next_cycle == 4'd4) && (stage2_kind == FORCE) && (readings != 4'd8);
+  assign weight_busy  = (weight_step != GATHER) && (weight_step != DONE);
 
-  always_ff @(posedge clk or negedge rst_n)
+  logic [10:0] shifted;
+  // a trial that fits is below W8, so its bit 10 is always zero
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [11:0] trial;               // its sign says whether W8 fits
+  /* verilator lint_on UNUSEDSIGNAL */
+  assign shifted = {remainder_q, dividend[9]};
+
+  // ADDERS OF THE WEIGHT
+  // each subtraction adds the inverse with a carry in
+  logic signed [10:0] weight_next;
+  logic [10:0] offset_high;
+
+  bampipe_adder #(11) add_reading (
+    .a(weight_diff), .b(stage2_high ? ~{4'd0, code2} : {4'd0, code2}), .carry_in(stage2_high),
+    .sum(weight_next));
+  bampipe_adder #(12) add_trial (
+    .a({1'b0, shifted}), .b(~{2'b00, weight8}), .carry_in(1'b1), .sum(trial));
+  // offset = (33792 + R) - 128*R: the first sum only fills bits below 33792's lowest one, and the
+  // difference needs an adder only above bit 6
+  bampipe_adder #(11) add_offset (
+    .a({2'b00, 6'b100001, reciprocal[9:7]}), .b(~{1'b0, reciprocal}), .carry_in(1'b1), .sum(offset_high));
+
+  bampipe_clock_gate gate_weight (
+    .clk(clk), .enable(weight_clear || weight_add || weight_busy), .gated(clk_weight));
+
+  // the group's clock ticks only for a clear, a reading or a busy step, and the step says which
+  always_ff @(posedge clk_weight or negedge rst_n)
     if (!rst_n) begin
-      sum_low      <= '0;
-      sum_high     <= '0;
+      weight_step  <= GATHER;
       readings     <= '0;
+      weight_diff  <= '0;
       weight8      <= 10'd512;
       weight_ready <= 1'b0;
-      calerr       <= 1'b0;
-      div_busy     <= 1'b0;
+      clamped      <= 1'b0;
       div_step     <= '0;
       remainder_q  <= '0;
       dividend     <= '0;
       reciprocal   <= '0;
+      offset       <= '0;
+    end else if (stage2_kind == SETTLE) begin
+      weight_step  <= GATHER;
+      readings     <= '0;
+      weight_diff  <= '0;
+      weight_ready <= 1'b0;
     end else begin
-      if (kind_next == PARK) begin
-        readings     <= '0;
-        sum_low      <= '0;
-        sum_high     <= '0;
-        weight_ready <= 1'b0;
-      end else if (code2_new && stage2_kind == FORCE) begin
-        if (stage2_high) sum_high <= sum_high + 10'(code2);
-        else             sum_low  <= sum_low + 10'(code2);
-        readings <= readings + 4'd1;
-      end
-
-      // weight, clamp and start of the division
-      if (readings == 4'd8 && !weight_ready && !div_busy) begin
-        if (weight_raw < 12'sd352) begin
-          weight8 <= 10'd352;
-          calerr  <= 1'b1;
-          dividend <= 10'd176;
-        end else if (weight_raw > 12'sd704) begin
-          weight8 <= 10'd704;
-          calerr  <= 1'b1;
-          dividend <= 10'd352;
-        end else begin
-          weight8 <= 10'(weight_raw);
-          calerr  <= 1'b0;
-          dividend <= weight_raw[10:1];
+      case (weight_step)
+        GATHER: begin
+          weight_diff <= weight_next;
+          readings <= readings + 4'd1;
+          if (readings == 4'd7) weight_step <= CLAMP;
         end
-        remainder_q <= 10'd256;
-        div_step    <= 4'd9;
-        div_busy    <= 1'b1;
-        readings    <= 4'd9;
-      end else if (div_busy) begin
-        if (trial >= {1'b0, weight8}) begin
-          remainder_q            <= 10'(trial - {1'b0, weight8});
-          reciprocal[div_step]   <= 1'b1;
-        end else begin
-          remainder_q            <= trial[9:0];
-          reciprocal[div_step]   <= 1'b0;
+        CLAMP: begin
+          if (weight_diff < 11'sd176) begin
+            weight8  <= 10'd352;
+            clamped  <= 1'b1;
+            dividend <= 10'd176;
+          end else if (weight_diff > 11'sd352) begin
+            weight8  <= 10'd704;
+            clamped  <= 1'b1;
+            dividend <= 10'd352;
+          end else begin
+            weight8  <= {weight_diff[8:0], 1'b0};
+            clamped  <= 1'b0;
+            dividend <= 10'(weight_diff);
+          end
+          remainder_q <= 10'd256;           // 2^18 >> 10
+          div_step    <= 4'd9;
+          weight_step <= DIVIDE;
         end
-        if (div_step == 4'd0) begin
-          div_busy     <= 1'b0;
+        DIVIDE: begin
+          remainder_q <= trial[11] ? 10'(shifted) : trial[9:0];
+          reciprocal  <= {reciprocal[8:0], !trial[11]};
+          dividend    <= {dividend[8:0], 1'b0};
+          div_step    <= div_step - 4'd1;
+          if (div_step == 4'd0) weight_step <= CENTRE;
+        end
+        CENTRE: begin
+          offset       <= {offset_high, reciprocal[6:0]};
           weight_ready <= 1'b1;
-        end else begin
-          div_step <= div_step - 4'd1;
+          weight_step  <= DONE;
         end
-      end
+        default: ;
+      endcase
     end
 
   // COMBINATION
-  // D = 32*D1 + 16 + round((D2 - 63.5)*32/W), the residue centred between codes 63 and 64.
-  logic signed [7:0]  centred;      // 2*D2 - 127
-  logic signed [19:0] product;
-  logic signed [9:0]  correction;
-  logic signed [11:0] combined;
+  // D = 32*D1 + 16 + round((D2 - 63.5)*32/W), the residue centred between codes 63 and 64,
+  // computed as floor((offset + 2048*32*D1 + 2R*D2) / 2048). It is one multicycle path: code2
+  // is loaded at c3, code1 at c10 and the weight at wake-up, and dout only at c6, three cycles
+  // later (the SDC's multicycle constraint). dout and dvalid change together at c6.
+  // Nine terms meet in a carry-save tree and one Kogge-Stone adder.
+  logic clk_output;
+  logic [22:0] terms [0:8];
+  logic [22:0] level1 [0:5];
+  logic [22:0] level2 [0:3];
+  logic [22:0] level3 [0:2];
+  logic [22:0] level4 [0:1];
+  logic signed [22:0] total;
 
-  assign centred    = 8'(signed'({1'b0, code2, 1'b0}) - 9'sd127);
-  assign product    = centred * signed'({1'b0, reciprocal});
-  assign correction = 10'((product + 20'sd1024) >>> 11);
-  assign combined   = 12'(signed'({2'b00, code1_held, 5'b10000})) + 12'(correction);
+  function automatic logic [45:0] compress(input logic [22:0] x, input logic [22:0] y, input logic [22:0] z);
+    return {x ^ y ^ z, ((x & y) | (x & z) | (y & z)) << 1};
+  endfunction
 
-  always_ff @(posedge clk or negedge rst_n)
+  assign terms[0] = 23'(offset);
+  assign terms[1] = {2'd0, code1, 16'd0};
+  for (genvar index = 0; index < 7; index++) begin : partial
+    assign terms[2+index] = code2[index] ? 23'({reciprocal, 1'b0}) << index : 23'd0;
+  end
+
+  assign {level1[0], level1[1]} = compress(terms[0], terms[1], terms[2]);
+  assign {level1[2], level1[3]} = compress(terms[3], terms[4], terms[5]);
+  assign {level1[4], level1[5]} = compress(terms[6], terms[7], terms[8]);
+  assign {level2[0], level2[1]} = compress(level1[0], level1[1], level1[2]);
+  assign {level2[2], level2[3]} = compress(level1[3], level1[4], level1[5]);
+  assign {level3[0], level3[1]} = compress(level2[0], level2[1], level2[2]);
+  assign level3[2] = level2[3];
+  assign {level4[0], level4[1]} = compress(level3[0], level3[1], level3[2]);
+
+  bampipe_adder #(23) add_total (.a(level4[0]), .b(level4[1]), .carry_in(1'b0), .sum(total));
+
+  assign convert_ok  = (stage2_kind == CONVERT) && weight_ready;
+  assign output_edge = convert_ok && (next_cycle == 4'd6);
+
+  bampipe_clock_gate gate_output (.clk(clk), .enable(output_edge), .gated(clk_output));
+
+  // calerr is loaded with dout: a flop of this small group settles within 3 ns of clk_bit at slow,
+  // where the weight group's deeper tree does not
+  always_ff @(posedge clk_output or negedge rst_n)
     if (!rst_n) begin
       dout   <= 10'd0;
-      dvalid <= 1'b0;
+      calerr <= 1'b0;
     end else begin
-      dvalid <= 1'b0;
-      if (next_cycle == 4'd4 && stage2_kind == CONVERT && weight_ready && code2_new) begin
-        dvalid <= 1'b1;
-        if (combined < 0)             dout <= 10'd0;
-        else if (combined > 12'sd1023) dout <= 10'd1023;
-        else                           dout <= 10'(combined);
-      end
+      if (total < 0)                 dout <= 10'd0;
+      else if (total[22:21] != 2'd0) dout <= 10'd1023;
+      else                           dout <= total[20:11];
+      calerr <= clamped;
     end
 
 endmodule

@@ -13,6 +13,13 @@ def code_time(period):
     return chain.period_start(period + 1) + chain.CODE_AFTER_C0_NS
 
 
+def test_code_time_is_c6_falling_edge_within_latency():
+    # dout and dvalid change at the c6 edge of the next period; codes are taken half a cycle later
+    assert chain.CODE_AFTER_C0_NS == pytest.approx(6 * 6.25 + 3.125)
+    latency = chain.PERIOD_NS + chain.CODE_AFTER_C0_NS - 3.125 - chain.SAMPLE_AFTER_C0_NS
+    assert latency < 1.2 * chain.PERIOD_NS
+
+
 def test_sample_period_inverts_code_time():
     for period in (0, 12, 39, 46):
         assert chain.sample_period(code_time(period)) == period

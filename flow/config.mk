@@ -1,0 +1,39 @@
+# stock ORFS on sky130hd; flow/run.sh sets BAMPIPE_ROOT
+export PLATFORM        = sky130hd
+export DESIGN_NAME     = bampipe_ctrl
+export DESIGN_NICKNAME = bampipe_ctrl
+
+export VERILOG_FILES      = $(BAMPIPE_ROOT)/rtl/bampipe_ctrl.sv $(BAMPIPE_ROOT)/rtl/bampipe_adder.sv \
+                            $(BAMPIPE_ROOT)/rtl/bampipe_clock_gate.sv
+export SDC_FILE           = $(BAMPIPE_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+# the stock flow repairs one corner unless given both
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+# FLOORPLAN AND REPAIR
+export CORE_UTILIZATION  = 35
+export PLACE_DENSITY     = 0.55
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT   = 100
+
+# CLOCK TREE
+# Trees on the gated clocks only, of small buffers, without insertion-delay buffers or dummy loads.
+# The stock tree put 2.5 ns of latency ahead of every output at the slow corner (the outputs must
+# settle within 3 ns of clk_bit), took 0.7 mW at typical, and buffered clk_samp, which runs in
+# power-down.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
+                  -root_buf sky130_fd_sc_hd__clkbuf_4 \
+                  -clk_nets {clk clk_stage1 clk_stage2 clk_sequence clk_read1 clk_read2 clk_weight clk_output}
+
+# SYNTHESIS
+# The RTL writes its long adders as prefix trees; a ripple of the kit's full adders would take
+# about 1 ns a bit at the slow corner.
+export ADDER_MAP_FILE :=
+# the group clock gates as the kit's gate cell, which synthesis can't merge with the clock stop
+export VERILOG_DEFINES = -D BAMPIPE_KIT_GATES

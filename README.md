@@ -102,8 +102,8 @@ hand; `make` writes their GDS, which is never committed.
 | clk_samp | in | 10 MHz, high for 25 ns from the clk_bit falling edge in c15; its falling edge samples |
 | rst_n | in | asynchronous reset into the power-down state |
 | pd | in | power-down request, taken on clk_samp |
-| dout[9:0] | out | straight binary, 512 at zero input, one period of latency |
-| dvalid | out | one clk_bit cycle high with each valid code |
+| dout[9:0] | out | straight binary, 512 at zero input; changes at the c6 edge of the next period, 115.6 ns (1.16 periods) after its sampling instant |
+| dvalid | out | one clk_bit cycle high with each valid code, from the same edge as dout |
 | calerr | out | the wake-up weight fell outside 44..88 stage-2 codes |
 
 ## Repository
