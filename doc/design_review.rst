@@ -21,7 +21,8 @@ part is not built yet stands in signoff/pending until that part lands.
      - serious
      - Stage 2 makes seven decisions with six switched capacitors (D2 in 0..127, W nominal 64,
        clamp 44..88)
-     - ctrl bench with gains 10 % and 25 % off, model DNL at slow and fast: not built yet (pending)
+     - ctrl bench, cases gain_low_25 to gain_high_25: weight within 1/4 code, calerr low, no missing
+       code across two stage-1 boundaries; model DNL at slow and fast
    * - R2
      - cdac2's top plates never precharged: closing smp2 only with amp high drops the common mode at
        once and trips the detector, gain about 1
@@ -52,7 +53,8 @@ part is not built yet stands in signoff/pending until that part lands.
      - serious
      - pd taken in on clk_samp by two flip-flops; the logic parks the analog, then a flip-flop on
        clk_samp's falling edge drops the enable of an AND gate on clk_bit; release in reverse
-     - chain pd_current; ctrl bench with pd at each of the 16 cycles: not built yet (pending)
+     - chain pd_current; ctrl bench case power_down (pd asserted and released at each of the 16
+       cycles: first valid code within 16 periods, no unknown output); row logic_pd
    * - R7
      - Power-down current read from an undefined start
      - serious
@@ -63,7 +65,8 @@ part is not built yet stands in signoff/pending until that part lands.
      - The power rows cannot see the logic
      - serious
      - the routed netlist's power from OpenSTA with SPEF is added to the transistors'
-     - planted clock-stop fault on the routed logic's power-down power: not built yet (pending)
+     - rows logic_power and logic_pd (routed netlist in Icarus on a chain trace, OpenSTA with the
+       routed SPEF); planted fault clock_never_stops fails logic_pd
    * - S1
      - cmp2 decided and switched cdac2's MSB in c11 while smp2 was still closed for up to 3 ns
      - serious
@@ -140,30 +143,34 @@ part is not built yet stands in signoff/pending until that part lands.
    * - C10
      - The combination does not fit one bit cycle at slow (slack -6.7 ns)
      - serious
-     - open: the combination is to be spread over several cycles
-     - flow_setup at slow: not built yet (pending)
+     - dout at c6 from registers loaded at c3 and earlier: a three-cycle path, multicycle in the SDC;
+       prefix adders for the weight's one-cycle steps
+     - flow_setup at slow and fast on the routed logic
    * - C11
      - About 138 flip-flops on the one running clock take about 0.9 mW at 160 MHz
      - serious
-     - open: register groups are to be clocked only when they work
-     - power with the routed logic: not built yet (pending)
+     - seven register groups behind kit clock gates, each clocked only at the edges where it works;
+       trees only on the weight group
+     - row logic_power; the chain's power with the routed logic
    * - C12
      - A clock-gating cell on the free-running clk_bit costs about 3.5 uA
      - serious
-     - one plain AND input on the ungated clk_bit, as the RTL has now
-     - pd_current with the routed logic: not built yet (pending)
+     - one plain AND input (a kit and2_4) on the ungated clk_bit; the gates sit behind it
+     - flow bench lists the loads of clk_bit; row logic_pd
    * - C13
      - Faults rerun long rows at every corner
      - moderate
-     - every fault is aimed at a short row
+     - every fault is aimed at a short row: the clock stop at logic_pd, the clamp swap at ctrl_bench
      - .ci/run CPU time
    * - C14
      - calerr is never exercised
      - moderate
-     - open: gains that put W near 40 and 95 in the ctrl bench
-     - ctrl bench: not built yet (pending)
+     - ctrl bench cases at W near 40 and 95; with calerr set a code stays inside its stage-1 step,
+       so the codes stay monotonic; planted fault weight_clamps_swapped
+     - ctrl bench, cases weight_near_40 and weight_near_95
    * - C15
      - The weight's accuracy is never judged under noise
      - moderate
      - open: the model prints each noisy draw's weight error
-     - ctrl bench and the model's own row: not built yet (pending)
+     - ctrl bench with the model's noise off: the weight within 1/4 code in every gain case; the
+       model's own row

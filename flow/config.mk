@@ -22,14 +22,14 @@ export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
 # CLOCK TREE
-# Trees on the gated clocks only, of small buffers, without insertion-delay buffers or dummy loads.
-# The stock tree put 2.5 ns of latency ahead of every output at the slow corner (the outputs must
-# settle within 3 ns of clk_bit), took 0.7 mW at typical, and buffered clk_samp, which runs in
+# The clock stop (a kit and2_4) and the gates (kit dlclkp_4) drive their few flip-flops directly, and
+# only the weight group's 80 flip-flops get a tree, of small buffers. The stock tree on every clock
+# put 2.5 ns of latency ahead of the outputs at the slow corner (they must settle within 3 ns of
+# clk_bit), took 0.7 mW at typical with its clkbuf_16, and buffered clk_samp, which runs in
 # power-down.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
                   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
-                  -root_buf sky130_fd_sc_hd__clkbuf_4 \
-                  -clk_nets {clk clk_stage1 clk_stage2 clk_sequence clk_read1 clk_read2 clk_weight clk_output}
+                  -root_buf sky130_fd_sc_hd__clkbuf_4 -clk_nets clk_weight
 
 # SYNTHESIS
 # The RTL writes its long adders as prefix trees; a ripple of the kit's full adders would take

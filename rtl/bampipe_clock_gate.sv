@@ -9,7 +9,7 @@ module bampipe_clock_gate (
 
 `ifdef BAMPIPE_KIT_GATES
   // one kit cell, so that synthesis can't merge the gate with the clock stop ahead of it
-  sky130_fd_sc_hd__dlclkp_1 kit_gate (.CLK(clk), .GATE(enable), .GCLK(gated));
+  sky130_fd_sc_hd__dlclkp_4 kit_gate (.CLK(clk), .GATE(enable), .GCLK(gated));
 `else
   // the enable is taken while clk is low, so gated has no runt pulse
   logic enable_latched;

@@ -45,7 +45,7 @@ module bampipe_ctrl (
   logic clk;
 `ifdef BAMPIPE_KIT_GATES
   // a kit cell, so that synthesis keeps it a plain AND with one input on clk_bit
-  sky130_fd_sc_hd__and2_2 clock_stop (.A(clk_bit), .B(run), .X(clk));
+  sky130_fd_sc_hd__and2_4 clock_stop (.A(clk_bit), .B(run), .X(clk));
 `else
   assign clk = clk_bit & run;
 `endif
@@ -364,19 +364,24 @@ module bampipe_ctrl (
 
   bampipe_adder #(23) add_total (.a(level4[0]), .b(level4[1]), .carry_in(1'b0), .sum(total));
 
-  assign convert_ok  = (stage2_kind == CONVERT) && weight_ready;
+  // a conversion whose next slot parks has no stage 2, so its code is not given out
+  assign convert_ok  = (stage2_kind == CONVERT) && (kind != PARK) && weight_ready;
   assign output_edge = convert_ok && (next_cycle == 4'd6);
 
   bampipe_clock_gate gate_output (.clk(clk), .enable(output_edge), .gated(clk_output));
 
-  // calerr is loaded with dout: a flop of this small group settles within 3 ns of clk_bit at slow,
-  // where the weight group's deeper tree does not
+  // With the weight at a clamp, a code is kept inside its stage-1 step (total[22:16] is the step),
+  // so that the codes stay monotonic where the weight is known to be wrong. calerr is loaded with
+  // dout: a flop of this small group settles within 3 ns of clk_bit at slow, where the weight
+  // group's deeper tree does not.
   always_ff @(posedge clk_output or negedge rst_n)
     if (!rst_n) begin
       dout   <= 10'd0;
       calerr <= 1'b0;
     end else begin
-      if (total < 0)                 dout <= 10'd0;
+      if (clamped && total[22:16] != {2'b00, code1})
+        dout <= (signed'(total[22:16]) > signed'({2'b00, code1})) ? {code1, 5'b11111} : {code1, 5'b00000};
+      else if (total < 0)            dout <= 10'd0;
       else if (total[22:21] != 2'd0) dout <= 10'd1023;
       else                           dout <= total[20:11];
       calerr <= clamped;

@@ -78,8 +78,32 @@ Magic and an LVS match; the planted layout fault in cmp2 is caught by LVS.
 | resamp | amplifier output against its cdac2 top plate at the trip | 0.19 V | 0.44 V | 0.07 V | resamp |
 | cdac2 | stage-2 code q | 7.09 mV | 7.31 mV | 6.78 mV | cdac2 |
 
-Rows not met yet, and parts not built yet (the model, the logic's bench and flow), are listed in
-signoff/pending. The routed logic's share of power is not counted yet.
+### Control logic
+
+The control logic is routed by the kit's stock ORFS (`make flow`, about 8 minutes on two threads).
+Its rows come from `signoff sim` of the benches flow, logic and ctrl on the routed build of the
+commit that adds them. The flow bench times the routed netlist with its SPEF in OpenSTA, one corner a
+session, with a 5 % derate. The logic bench simulates the routed netlist in Icarus on
+tests/cases/logic_trace.log, the chain's stimulus run on the RTL with an ideal converter in place of
+the transistors (`make logic-trace`), and reads its power from OpenSTA with the routed SPEF at typical.
+The ctrl bench runs the RTL around the real-number model with its noise off.
+
+| row | limit | figure | bench |
+|---|---|---|---|
+| worst setup slack, ss_n40C_1v60 and ff_100C_1v95 | >= 0 ns | 0.115 (slow), 2.151 (fast) | flow |
+| worst hold slack, both corners | >= 0 ns | 0.550 (slow), 0.140 (fast) | flow |
+| routing DRC, antenna and unrouted nets | 0 | 0 | flow |
+| logic power in conversion at 10 MS/s | <= 500 uW | 411 | logic |
+| logic power in power-down, clocks running | <= 1 uA | 0.785 | logic |
+| failed checks of the control bench, 9 cases | 0 | 0 | ctrl |
+| unknown output bits after reset | 0 | 0 | ctrl |
+
+The only cell on the free-running clk_bit is the clock stop's A pin (a kit and2_4). dout and dvalid
+change at the c6 edge of the period after the sample. The chain figures above were taken before this
+logic (dout then changed at c4) and count the transistors only; benches/logic_power.py gives the
+routed logic's share for the chain to add.
+
+Rows not met yet, and parts not built yet, are listed in signoff/pending.
 
 ## Layout
 
@@ -112,8 +136,9 @@ hand; `make` writes their GDS, which is never committed.
 |---|---|
 | cells/ | one block a file: bootsw, vcm_booster, cdac_bit, cdac1, cmp1, cmp2, resamp, cdac2; bampipe_core.spice wires them |
 | layout/ | Magic scripts of the drawn cells (resamp, cmp2) and the script that pictures them |
-| rtl/ | bampipe_ctrl.sv and its d_cosim wrapper |
-| benches/ | ngspice decks and the Python that runs or reads them |
+| rtl/ | bampipe_ctrl.sv, its prefix adder and clock gate, and its d_cosim wrapper |
+| benches/ | ngspice decks and the Python that runs or reads them, the logic's flow, power and control benches |
+| flow/ | ORFS configuration, constraints and run script of the control logic |
 | signoff/ | the sign-off configurations (the converter, the drawn amplifier, the drawn cmp2), the locked limits (copies, never edited), the pending list, and sweeps/ with configurations for runs outside CI |
 | tests/ | tests of the bench measurements, planted faults |
 | doc/ | design notes, the design review table and small plots |
@@ -127,7 +152,8 @@ the pending list.
 
 ```
 make chain    # the whole converter at typical: wake-up, power-down, ramp codes and figures
-make test     # builds everything, runs the measurement tests, then signoff run on each configuration
+make flow     # the control logic routed into build/flow, which the flow and logic benches read
+make test     # builds everything, routes the logic, runs the measurement tests, then signoff run on each configuration
 ```
 
 `make` alone lints and synthesises the control logic, builds its d_cosim model and writes the GDS of the

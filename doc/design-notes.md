@@ -299,3 +299,69 @@ cmp2 extracted).
   now on the vdd side and a minimum PMOS shorts the two middle nodes in reset. Resetting each middle
   node to vdd instead left one off device in the stack and doubled cmp1's leakage at fast. The
   comparator decks now print memory_mv (0.000 at slow).
+
+## Logic
+
+The control logic is synthesised and routed by the kit's stock ORFS (sky130hd) with `make flow`,
+which takes about 9 minutes on two threads, most of it in global and detailed routing. The figures
+of this section come from the flow, the flow bench and the logic bench on the commit that adds them.
+
+- **The combination did not fit one bit cycle (review case C10).** Code registers, the 8 x 10 multiply,
+  the rounding add and the clamp took 12.8 ns at ss_n40C_1v60 against 6.25 ns. dout is now loaded at
+  the c6 edge from code2 (loaded at c3), code1 (c10) and the weight (wake-up), so the combination has
+  three cycles. The SDC states this as a multicycle path, which holds because each source is loaded
+  by its own gated clock only at those edges. The nine terms meet in a carry-save tree and one prefix
+  adder. dout and dvalid change together at c6, 115.6 ns (1.16 periods) after the sampling instant,
+  and the chain takes its codes at the falling edge of c6 of the next period.
+- **The kit's ripple adders take about 1 ns a bit at the slow corner.** The weight's accumulator, the
+  divider's trial subtraction and the offset missed 6.25 ns by up to 3 ns, with ABC's mapping for the
+  typical Liberty. ORFS's wrapped Kogge-Stone adders need a hierarchical flow, whose netlist and SPEF
+  disagree on the names of 110 drivers. ABC folds a prefix tree written in plain RTL back into a
+  ripple of maj3 cells. The RTL's own adder (bampipe_adder) keeps its prefix wires, so they survive
+  mapping. The offset, 1024 - 127R + 16*2048, is formed as (33792 + R) - 128R, which needs an adder
+  only above bit 6, and the divider shifts its dividend and quotient instead of indexing them.
+- **Synthesis merged the group clock gates with the clock stop**, leaving six and3 cells with an input
+  on the free-running clk_bit (review case C12). Each group gate is now the kit's latch-based gate
+  (dlclkp_4) and the clock stop a kit and2_4, instantiated under BAMPIPE_KIT_GATES in the flow only.
+  The flow bench lists the loads of clk_bit: the clock stop's A pin alone.
+- **Paths from clk_samp had half a cycle.** clk_samp rises at a clk_bit falling edge, and the cycle
+  decode took it straight into the gate enables. clk_samp now only enters a flop (c0 is found one
+  edge later, from two registered samples), and pd_sync reaches the gated domain through one more
+  flop. The clock stop still samples parked at clk_samp's falling edge, nine cycles after kind moves;
+  the SDC gives that path two clk_bit cycles.
+- **The stock clock tree** put four insertion-delay clkbuf_16 ahead of the registers to balance them
+  against the gates, 2.5 ns of latency at slow where the outputs must settle within 3 ns of clk_bit,
+  and it buffered clk_samp with three clkbuf_16, which run in power-down. With it the routed logic took
+  1.04 mW at typical. The clock stop and the gates now drive their flip-flops directly, and only the
+  weight group, which runs at wake-up, gets a tree of small buffers.
+- **The last conversion before power-down had no stage 2** but was given out on release as a code
+  (592 for an input of code 634), from the code2 read just before the clock stopped. The ctrl bench
+  found it by releasing pd at each of the 16 cycles. A code is now given out only when the slot after
+  its own is not parked.
+- **With the weight clamped at 88 the codes stepped back** by one LSB at each stage-1 boundary, since a
+  true step of 95 stage-2 codes is then scaled to 34.5 output codes. With calerr set, a code is now
+  held inside its stage-1 step, so the codes stay monotonic (with flat spots) where the weight is known
+  to be wrong. The redundancy is kept in normal operation, where it corrects stage-1 decisions.
+
+### Power budget from the Liberty
+
+Clock-pin energy at typical from sky130_fd_sc_hd__tt_025C_1v80, including the pin's own capacitance
+charged to 1.8 V: 0.047 pJ a clock for dfrtp_1 and dfstp_1, 0.040 pJ for dlclkp_1 (0.043 pJ for
+dlclkp_4) and 0.005 pJ for an and2 input. At 10 MS/s each conversion has 16 clk_bit cycles.
+
+| group | flip-flops | clocks a conversion | uW |
+|---|---|---|---|
+| cycle counter, clk_samp and pd samples, da_en | 8 | 16 | 60 |
+| stage-1 controls and dvalid | 11 | 9 | 47 |
+| stage-2 controls | 13 | 11 | 67 |
+| sequence, read-back, dout and calerr | 32 | 1 | 15 |
+| weight and divider | 81 | wake-up only | 0 |
+| group gates (7) | | 16 | 48 |
+| clock stop input, clk_samp flip-flops (3) | | | 2 |
+| total of clock pins | | | 239 |
+
+Before the control groups were split, the 32 control and counter flip-flops ran on every cycle: 240 uW
+of clock pins, and 538 uW for the routed logic with a tree of clkbuf_8. In power-down only the
+three clk_samp flip-flops and the clock stop's input switch: 1.3 uW (0.74 uA at 1.8 V) inside the cells,
+and 0.9 uW that the drivers of clk_bit and clk_samp spend on the pins, outside the macro's supply in
+the chain's hookup. Leakage at typical is about 0.01 nW a cell.
