@@ -102,7 +102,7 @@ def parse_route(text):
 
 
 def count_drc(text):
-    """Violations in the detailed router's DRC report; a clean route leaves it empty."""
+    """Violations in the detailed router's DRC report, which a clean route leaves empty."""
     count = 0
     for line in text.splitlines():
         if line.startswith("violation type:"):

@@ -13,7 +13,7 @@ LIBERTY = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib", "slow": "sky130_fd_sc_hd__
 ROUTED = ROOT / "build/flow/results/sky130hd" / DESIGN / "base"
 
 # CLOCKS OF THE CHAIN
-# both come from fixed pulses in the hookup; their first rising edges are recorded by the wrapper
+# both come from fixed pulses in the hookup, and the wrapper records their first rising edges
 CLK_BIT_PERIOD_NS = 6.25
 CLK_BIT_HIGH_NS = 3.125
 CLK_SAMP_PERIOD_NS = 100.0
@@ -62,7 +62,7 @@ def log_end(log_text):
 
 
 def replay_bench(edges, inputs, start_ns, stop_ns, vcd):
-    """Icarus bench of the routed netlist: regenerated clocks, recorded inputs, a VCD of the window."""
+    """Icarus bench of the routed netlist with regenerated clocks and recorded inputs, and a VCD of the window."""
     lines = ["`timescale 1ns/1ps", "module replay;",
              "  reg clk_bit = 1'b0, clk_samp = 1'b0, rst_n = 1'b0, pd = 1'b1;",
              "  reg [4:0] q1 = 5'd0;", "  reg [6:0] q2 = 7'd0;",
@@ -175,7 +175,7 @@ def logic_power(log_text, windows_ns, workdir, corner):
 
 
 def main():
-    """The logic bench: a chain trace of tests/cases replayed at typical."""
+    """The logic bench, which replays the chain trace of tests/cases."""
     trace = ROOT / "tests/cases/logic_trace.log"
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic_power"))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")

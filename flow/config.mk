@@ -1,4 +1,5 @@
-# stock ORFS on sky130hd; flow/run.sh sets BAMPIPE_ROOT
+# DESIGN
+# flow/run.sh sets BAMPIPE_ROOT
 export PLATFORM        = sky130hd
 export DESIGN_NAME     = bampipe_ctrl
 export DESIGN_NICKNAME = bampipe_ctrl
@@ -32,7 +33,7 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
                   -root_buf sky130_fd_sc_hd__clkbuf_4 -clk_nets clk_weight
 
 # SYNTHESIS
-# The RTL writes its long adders as prefix trees; a ripple of the kit's full adders would take
+# The RTL writes its long adders as prefix trees. A ripple of the kit's full adders would take
 # about 1 ns a bit at the slow corner.
 export ADDER_MAP_FILE :=
 # the group clock gates as the kit's gate cell, which synthesis can't merge with the clock stop

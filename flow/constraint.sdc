@@ -1,7 +1,7 @@
-# BAMPIPE_CTRL TIMING
-# clk_bit runs at 160 MHz; clk_samp is high for 25 ns from the clk_bit falling edge in c15 to the one in c3.
 current_design bampipe_ctrl
 
+# CLOCKS
+# clk_samp is high for 25 ns, from the clk_bit falling edge in c15 to the one in c3.
 set period 6.25
 create_clock -name clk_bit -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports clk_bit]
 create_clock -name clk_samp -period [expr {16 * $period}] \
@@ -28,13 +28,14 @@ set_output_delay -min 0 -clock clk_bit $registered
 set_output_delay -max [expr {$period - 3.0}] -clock clk_bit -clock_fall [get_ports clk_en]
 set_output_delay -min 0 -clock clk_bit -clock_fall [get_ports clk_en]
 
+# EXCEPTIONS
 # rst_n is released while the gated clock is stopped and the stop flop's next state equals its reset,
 # and pd enters through the two-flop synchroniser on clk_samp, so neither has a timed path.
 set_false_path -from [get_ports {rst_n pd}]
 
 # The combination is one multicycle path. code2 is loaded at c3, code1 at c10 and the weight at wake-up,
 # each by its own gated clock, and dout only at c6 (bampipe_ctrl.sv, COMBINATION), so the path has three
-# cycles; hold is checked at the launching edge.
+# cycles. Hold is checked at the launching edge.
 set combination_sources [get_cells {code1* code2* reciprocal* offset*}]
 set_multicycle_path 3 -setup -from $combination_sources -to [get_cells dout*]
 set_multicycle_path 2 -hold -from $combination_sources -to [get_cells dout*]
@@ -45,6 +46,7 @@ set_multicycle_path 2 -hold -from $combination_sources -to [get_cells dout*]
 set_multicycle_path 2 -setup -start -from [get_cells kind*] -to [get_cells clk_en*]
 set_multicycle_path 1 -hold -start -from [get_cells kind*] -to [get_cells clk_en*]
 
+# CLOCK TREE
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }

@@ -1,5 +1,4 @@
 #!/bin/bash
-# Routes bampipe_ctrl with the kit's stock ORFS into build/flow.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

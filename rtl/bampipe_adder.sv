@@ -1,4 +1,4 @@
-// Kogge-Stone adder: log2(WIDTH) prefix levels, where the kit's full-adder ripple takes about 1 ns a bit at the slow corner.
+// Kogge-Stone adder whose prefix wires are kept through technology mapping.
 `timescale 1ns/1ps
 
 module bampipe_adder #(

@@ -1,4 +1,4 @@
-// Clock gate for one register group behind the gated clk_bit: the kit's latch-based gate in the routed flow.
+// Clock gate of one register group, the kit's latch-based gate cell in the routed flow.
 `timescale 1ns/1ps
 
 module bampipe_clock_gate (

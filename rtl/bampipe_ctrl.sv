@@ -37,7 +37,7 @@ module bampipe_ctrl (
     else        {pd_sync, pd_meta} <= {pd_meta, pd};
 
   // clk_samp falls together with clk_bit, so the gate enable only moves while clk_bit is low.
-  // This AND is the only gate input on the free-running clk_bit; every other gate hangs behind it.
+  // This AND is the only gate input on the free-running clk_bit. Every other gate hangs behind it.
   always_ff @(negedge clk_samp or negedge rst_n)
     if (!rst_n) run <= 1'b0;
     else        run <= !(pd_sync && parked);
@@ -53,7 +53,7 @@ module bampipe_ctrl (
 
   // CYCLE COUNTER
   // The first rising edge that sees clk_samp high starts c0, so the edge after it starts c1.
-  // clk_samp is only taken into a flop: a decode from it would leave half a cycle for the gate enables.
+  // clk_samp only enters a flop, because a decode from it would leave half a cycle for the gate enables.
   logic [3:0] cycle, next_cycle;
   logic       samp_now, samp_before;
   logic       pd_seen;              // pd_sync on clk, so that no path from clk_samp has half a cycle
@@ -132,7 +132,7 @@ module bampipe_ctrl (
   assign force_dither = force_index[2:1];
 
   // ANALOG CONTROLS
-  // Registered at the edge that starts next_cycle; pointers and enables go out a cycle ahead.
+  // Registered at the edge that starts next_cycle. Pointers and enables go out a cycle ahead.
   logic forced, active, convert_ok, output_edge;
   assign forced = (kind_next == FORCE);
   assign active = (kind_next != PARK);
@@ -142,7 +142,7 @@ module bampipe_ctrl (
                            : (c >= 4'(first) || c <= 4'(last));
   endfunction
 
-  // Each control group is clocked only at the edges where one of its flops can change: stage 1 at
+  // Each control group is clocked only at the edges where one of its flops can change, stage 1 at
   // c2-c8, c11 and c12, stage 2 at c11-c4 and c9. kind_next moves only at c12, which both include.
   logic stage1_edge, stage2_edge, clk_stage1, clk_stage2;
 
@@ -226,14 +226,14 @@ module bampipe_ctrl (
   // WAKE-UP WEIGHT
   // W8 = 8*W = 2*(sum of D2 at code 15 - sum at code 16) over the four dither states, then
   // R = 2^18/W8 one quotient bit a cycle, then offset = 1024 - 127*R + 16*2048 (the rounding,
-  // the centring of D2 and the mid-step 16). One adder deep a cycle: the slow corner needs it.
+  // the centring of D2 and the mid-step 16). Each step is one adder deep, as the slow corner needs.
   typedef enum logic [2:0] {GATHER, CLAMP, DIVIDE, CENTRE, DONE} weight_step_t;
 
   weight_step_t weight_step;
   logic [3:0]  readings;
   logic signed [10:0] weight_diff;  // sum at code 15 less sum at code 16, W8/2
   logic [9:0]  weight8;             // W in steps of 1/8 code
-  logic        clamped;             // W fell outside 44..88; calerr shows it with the codes
+  logic        clamped;             // W fell outside 44..88, shown by calerr with the codes
   logic [9:0]  dividend;            // low bits of 2^18 + W8/2, shifted out MSB first
   logic [9:0]  remainder_q, reciprocal;  // the quotient shifts in at the bottom
   logic [3:0]  div_step;
@@ -261,8 +261,8 @@ module bampipe_ctrl (
     .sum(weight_next));
   bampipe_adder #(12) add_trial (
     .a({1'b0, shifted}), .b(~{2'b00, weight8}), .carry_in(1'b1), .sum(trial));
-  // offset = (33792 + R) - 128*R: the first sum only fills bits below 33792's lowest one, and the
-  // difference needs an adder only above bit 6
+  // offset = (33792 + R) - 128*R. The first sum only fills bits below 33792's lowest one, so the
+  // difference needs an adder only above bit 6.
   bampipe_adder #(11) add_offset (
     .a({2'b00, 6'b100001, reciprocal[9:7]}), .b(~{1'b0, reciprocal}), .carry_in(1'b1), .sum(offset_high));
 
@@ -331,7 +331,7 @@ module bampipe_ctrl (
 
   // COMBINATION
   // D = 32*D1 + 16 + round((D2 - 63.5)*32/W), the residue centred between codes 63 and 64,
-  // computed as floor((offset + 2048*32*D1 + 2R*D2) / 2048). It is one multicycle path: code2
+  // computed as floor((offset + 2048*32*D1 + 2R*D2) / 2048). It is one multicycle path. code2
   // is loaded at c3, code1 at c10 and the weight at wake-up, and dout only at c6, three cycles
   // later (the SDC's multicycle constraint). dout and dvalid change together at c6.
   // Nine terms meet in a carry-save tree and one Kogge-Stone adder.
@@ -372,8 +372,8 @@ module bampipe_ctrl (
 
   // With the weight at a clamp, a code is kept inside its stage-1 step (total[22:16] is the step),
   // so that the codes stay monotonic where the weight is known to be wrong. calerr is loaded with
-  // dout: a flop of this small group settles within 3 ns of clk_bit at slow, where the weight
-  // group's deeper tree does not.
+  // dout, because a flop of this small group settles within 3 ns of clk_bit at slow and one of the
+  // weight group, behind a deeper tree, does not.
   always_ff @(posedge clk_output or negedge rst_n)
     if (!rst_n) begin
       dout   <= 10'd0;

@@ -1,10 +1,6 @@
-# Cases of the control bench around the real-number model, with its noise off. benches/ctrl.py writes
-# each case's parameter and stimulus files from this table. gain is the residue gain against the one
-# that stage 2 is sized for, so the true weight is 64 * gain stage-2 codes.
-
 [[case]]
 name = "transfer"            # codes against the ideal transfer, the weight within 1/4 code
-gain = 1.0
+gain = 1.0                   # against the gain stage 2 is sized for, so the true weight is 64 * gain
 ramp = [-0.85, 0.85, 171]    # first and last level in V, number of levels
 
 [[case]]
