@@ -80,7 +80,7 @@ Magic and an LVS match; the planted layout fault in cmp2 is caught by LVS.
 
 ### Control logic
 
-The control logic is routed by the kit's stock ORFS (`make flow`, about 8 minutes on two threads).
+The control logic is routed by the kit's stock ORFS (`make flow`, 8 to 10 minutes on two threads).
 Its rows come from `signoff sim` of the benches flow, logic and ctrl on the routed build of the
 commit that adds them. The flow bench times the routed netlist with its SPEF in OpenSTA, one corner a
 session, with a 5 % derate. The logic bench simulates the routed netlist in Icarus on

@@ -303,7 +303,7 @@ cmp2 extracted).
 ## Logic
 
 The control logic is synthesised and routed by the kit's stock ORFS (sky130hd) with `make flow`,
-which takes about 9 minutes on two threads, most of it in global and detailed routing. The figures
+which takes 8 to 10 minutes on two threads, most of it in global and detailed routing. The figures
 of this section come from the flow, the flow bench and the logic bench on the commit that adds them.
 
 - **The combination did not fit one bit cycle (review case C10).** Code registers, the 8 x 10 multiply,
@@ -365,3 +365,7 @@ of clock pins, and 538 uW for the routed logic with a tree of clkbuf_8. In power
 three clk_samp flip-flops and the clock stop's input switch: 1.3 uW (0.74 uA at 1.8 V) inside the cells,
 and 0.9 uW that the drivers of clk_bit and clk_samp spend on the pins, outside the macro's supply in
 the chain's hookup. Leakage at typical is about 0.01 nW a cell.
+
+The routed logic, simulated on the committed trace and read by OpenSTA with its SPEF at typical, takes
+411 uW in conversion and 0.785 uA in power-down. With the clock stop left out (the planted fault
+clock_never_stops, routed afresh in a copy) the power-down figure is 205 uA.
