@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import logic_power  # noqa: E402
 import model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -225,6 +226,23 @@ def supply_measures(window, start_ns, stop_ns):
                                           ("icm", "vcm_src"), ("irefn", "vrefn_src")))
 
 
+def run_window():
+    """The wake-up deck's window of normal conversions for the active power."""
+    first = release_period(WAKE_RELEASE_NS)
+    return (period_start(first + POWER_AFTER_RELEASE[0]), period_start(first + POWER_AFTER_RELEASE[1]))
+
+
+def logic_share(wake_text, ramp_text, workdir, corner):
+    """Power of the routed logic in uW over the active window of the wake-up deck and the idle
+    window of the ramp deck, replayed from each deck's record of the logic's inputs."""
+    try:
+        run = logic_power.logic_power(wake_text, {"run": run_window()}, workdir / "logic_run", corner)
+        idle = logic_power.logic_power(ramp_text, {"pd": idle_window()}, workdir / "logic_pd", corner)
+    except logic_power.PowerError as error:
+        raise BenchError(f"logic: {error}") from None
+    return run["run"], idle["pd"]
+
+
 def wake_deck(header, netlist, vdd, corner):
     """Power-down from reset, release, DC input until the code has settled; active power."""
     first = release_period(WAKE_RELEASE_NS)
@@ -233,8 +251,7 @@ def wake_deck(header, netlist, vdd, corner):
 vrstn_src rstn_src 0 pwl(0 0 {RESET_END_NS}n 0 {RESET_END_NS + 0.1}n {vdd})
 vpd_src pd_src 0 pwl(0 {vdd} {WAKE_RELEASE_NS}n {vdd} {WAKE_RELEASE_NS + 0.1}n 0)
 .save i(vdd) i(vrefp_src) i(vcm_src) i(vrefn_src)"""
-    control = supply_measures("run", period_start(first + POWER_AFTER_RELEASE[0]),
-                              period_start(first + POWER_AFTER_RELEASE[1]))
+    control = supply_measures("run", *run_window())
     end = period_start(last_dc + 1) + CODE_AFTER_C0_NS + 1.0
     return core_deck("bampipe wake-up", header, netlist, corner, stimulus, end, control)
 
@@ -368,7 +385,10 @@ def main():
         ramp = ramp_codes(ramp_records)
         inl, span = ramp_figures(ramp)
         stages = ramp_points(stage_codes(ramp_text))
-        power_uw, pd_ua = supply_figures({**measures, **ramp_measures}, vdd)
+        analog_uw, analog_ua = supply_figures({**measures, **ramp_measures}, vdd)
+        logic_run_uw, logic_pd_uw = logic_share(wake_text, ramp_text, workdir, corner)
+        power_uw = analog_uw + logic_run_uw
+        pd_ua = analog_ua + logic_pd_uw / vdd
         model_diff = model_difference(model_codes, ramp)
         unknown = (unknown_bits(unknown_wake, (RESET_END_NS, WAKE_RELEASE_NS))
                    + unknown_bits(unknown_ramp, idle_window()))
@@ -381,6 +401,10 @@ def main():
     print(f"ramp_span_pct = {span:.2f}")
     print(f"power_uw = {power_uw:.2f}")
     print(f"pd_ua = {pd_ua:.4f}")
+    print(f"power_transistors_uw = {analog_uw:.2f}")
+    print(f"power_logic_uw = {logic_run_uw:.2f}")
+    print(f"pd_transistors_ua = {analog_ua:.4f}")
+    print(f"pd_logic_ua = {logic_pd_uw / vdd:.4f}")
     print(f"unknown_bits = {unknown}")
     print(f"model_diff_lsb = {model_diff}")
     for index, code in enumerate(model_codes):

@@ -9,7 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "tb_model.sv", ROOT / "model" / "bampipe_model.sv",
-                 ROOT / "rtl" / "bampipe_ctrl.sv"]
+                 ROOT / "rtl" / "bampipe_ctrl.sv", ROOT / "rtl" / "bampipe_adder.sv",
+                 ROOT / "rtl" / "bampipe_clock_gate.sv"]
 
 BOLTZMANN = 1.380649e-23
 PARALLEL_DECKS = 3

@@ -8,7 +8,7 @@ mkdir -p "$work"
 
 start=$(date +%s)
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-     BAMPIPE_ROOT="$root" NUM_CORES=2 > "$work/flow.log" 2>&1; then
+     BAMPIPE_ROOT="$root" NUM_CORES="${FLOW_CORES:-$(nproc)}" > "$work/flow.log" 2>&1; then
   tail -40 "$work/flow.log"
   echo "flow: ORFS failed, see build/flow/flow.log" >&2
   exit 1

@@ -112,7 +112,7 @@ module tb_model;
       int index;
       index = sample_of($realtime);
       $display("CODE %0d %0d %0d", index, dout, calerr);
-      $display("STAGES %0d %0d %0d", index, model.ctrl.code1_held, model.ctrl.code2);
+      $display("STAGES %0d %0d %0d", index, model.ctrl.code1, model.ctrl.code2);
       if (mode == "sine") begin
         if (ramp_first < 0) begin
           sine_codes++;
@@ -131,10 +131,11 @@ module tb_model;
     end
 
   always @(posedge model.ctrl.weight_ready)
-    $display("WEIGHT %0.4f %0d", model.ctrl.weight8 / 8.0, model.ctrl.calerr);
+    $display("WEIGHT %0.4f %0d", model.ctrl.weight8 / 8.0, model.ctrl.clamped);
 
-  always @(posedge model.ctrl.code2_new)
-    if (model.ctrl.stage2_kind == model.ctrl.FORCE)
+  // a forced reading, at the falling edge after its stage-2 read; dth still holds its dither state
+  always @(negedge clk_bit)
+    if (model.ctrl.run && model.ctrl.cycle == 4'd3 && model.ctrl.stage2_kind == model.ctrl.FORCE)
       $display("READING %0d %0d %0d", model.ctrl.stage2_high ? 16 : 15, model.ctrl.dth, model.ctrl.code2);
 
   // a bound on the run, by sample count

@@ -206,3 +206,9 @@ def test_model_difference_needs_every_code():
         chain.model_difference([10, 20], [10, 20, 30])
     with pytest.raises(chain.BenchError):
         chain.model_difference([], [])
+
+
+def test_run_window_spans_ten_periods_after_release():
+    start, stop = chain.run_window()
+    assert stop - start == pytest.approx(10 * chain.PERIOD_NS)
+    assert start > chain.WAKE_RELEASE_NS + 13 * chain.PERIOD_NS
