@@ -79,7 +79,7 @@ FORCED_CODE = 0b10101
 def cdac1_deck(header, netlist, vdd):
     """Bit weights of cdac1: a small-signal current into each bottom plate in turn, its top-plate
     difference over its bottom-plate voltage, with the drivers forced to FORCED_CODE and the top
-    plates on their real loads. Two bits a run, one in phase and one in quadrature."""
+    plates on their real loads."""
     nodesets, injections = [], []
     for bit in range(5):
         up = (FORCED_CODE >> bit) & 1
@@ -91,24 +91,12 @@ def cdac1_deck(header, netlist, vdd):
     runs = []
     for side in "pn":
         sign = "" if side == "p" else "-"
-        for first, second in ((4, 3), (2, 1), (0, None)):
-            sources = [f"alter @i{side}{first}[acmag] = 1"]
-            if second is not None:
-                sources.append(f"alter @i{side}{second}[acmag] = 1")
-                sources.append(f"alter @i{side}{second}[acphase] = 90")
-            resets = [f"alter @i{side}{bit}[acmag] = 0" for bit in (first, second) if bit is not None]
-            if second is None:
-                solve = (f"let w1{side}_{first} = {sign}real(vd/v(xdut.bottom{first}{side}))\n"
-                         f"print w1{side}_{first}\n")
-            else:
-                # vd = wa*va + wb*vb with real weights: two real equations
-                solve = (f"let va = v(xdut.bottom{first}{side})\nlet vb = v(xdut.bottom{second}{side})\n"
-                         "let det = real(va)*imag(vb) - imag(va)*real(vb)\n"
-                         f"let w1{side}_{first} = {sign}(real(vd)*imag(vb) - imag(vd)*real(vb))/det\n"
-                         f"let w1{side}_{second} = {sign}(real(va)*imag(vd) - imag(va)*real(vd))/det\n"
-                         f"print w1{side}_{first} w1{side}_{second}\n")
-            runs.append("\n".join(sources) + "\nac lin 1 1meg 1meg\nlet vd = v(topp) - v(topn)\n" + solve
-                        + "\n".join(resets) + "\ndestroy all\n")
+        for bit in range(5):
+            # One bit a run: the driver's on-resistance gives each transfer an imaginary part of
+            # about 1e-4, which corrupted a solve of two bits in phase and quadrature by 0.1 %.
+            runs.append(f"alter @i{side}{bit}[acmag] = 1\nac lin 1 1meg 1meg\n"
+                        f"let w1{side}_{bit} = {sign}real((v(topp) - v(topn))/v(xdut.bottom{bit}{side}))\n"
+                        f"print w1{side}_{bit}\nalter @i{side}{bit}[acmag] = 0\ndestroy all\n")
     return deck_head("cdac1 bit weights and top-plate capacitance", header, netlist) + f"""
 vdd vdd 0 {{vdd}}
 

@@ -240,3 +240,12 @@ def test_header_without_temperature_fails(tmp_path):
         model.header_temperature(header)
     header.write_text(".param vdd=1.8\n.temp -40\n")
     assert model.header_temperature(header) == -40.0
+
+
+def test_cdac1_deck_solves_each_weight_alone():
+    deck = model.cdac1_deck("header.spice", "cells.spice", 1.8)
+    for side in "pn":
+        for bit in range(5):
+            assert deck.count(f"print w1{side}_{bit}\n") == 1
+            assert f"alter @i{side}{bit}[acmag] = 1\nac lin 1 1meg 1meg" in deck
+    assert "acphase" not in deck

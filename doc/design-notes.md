@@ -329,33 +329,69 @@ in every draw:
 | slow | 5 | 55.45 to 58.19 | 0.75 to 1.00 | 1 | -0.12 to +0.25 | 1 |
 | fast | 5 | 57.25 to 58.03 | 0.50 to 1.00 | 1 | -0.06 to +0.07 | 0 |
 
-- **DNL comes from the rounding and from the stage-1 boundaries.** With W at 69.25 each output
+- **DNL came from the rounding and from the stage-1 boundaries.** With W at 69.25 each output
   code takes two or three stage-2 codes (0.92 or 1.39 LSB), so the rounding alone gives +0.39 LSB
   in every stage-1 step: the tt figure above. The step between forced codes 15 and 16, where W is
-  read, is 1.6 % shorter than the mean stage-1 step in the cdac1 weights of that run (no mismatch),
-  so the other boundaries jump by up to 1.7 stage-2 codes (0.8 LSB) more than W expects. In a
-  development run before the amplifier deck's fix (W 67 at tt) every boundary code was 2 to 2.25
-  LSB wide (dnl_lsb +1.25): the rounding and the boundary error add or cancel with the fraction of
-  W. The chain saw the same short MSB step as a larger ramp step across it (review case C2). In
-  the draw that failed worst at tt (0.88 LSB) the widest codes were 64, 192, 576 and 704, all
-  stage-1 boundaries.
+  read, came out 1.6 % shorter than the mean stage-1 step, so the other boundaries jumped by up to
+  1.7 stage-2 codes (0.8 LSB) more than W expects. In the draw that failed worst at tt (0.88 LSB)
+  the widest codes were 64, 192, 576 and 704, all stage-1 boundaries. The short step was the
+  cdac1 deck's, not the circuit's (below).
 - **The weight error is mostly quantisation.** The four dither states move the readings by quarter
   codes, so W keeps up to a quarter code of quantisation error before any noise; with 0.08 to 0.13
   code rms on each reading a few draws in twenty land outside +-1/4 code, as review case C15
   expected.
 - **The model's W sits above the chain's.** W reads 69.25, 66.25 and 71.25 against 66.75, 62.5 and
-  69.75 in the chain of commit 9e2a8cf (tt, slow, fast). The held difference is read after smp2
-  opens, so its charge injection is inside the model's gain, but the reading just before it opens
-  (vc_N) differs by only 1 % at +-45 mV (tt). Over the mismatch draws at slow W reads 61.5 to 63.75,
-  close to the chain, against 66.25 without mismatch. Neither is understood yet. The codes depend on
-  the gain only through the amplifier's nonlinearity, since W is read on the model itself.
+  69.75 in the chain of commit 9e2a8cf (tt, slow, fast). Over the mismatch draws at slow W reads
+  61.5 to 63.75, against 66.25 without mismatch. The codes depend on the gain only through the
+  amplifier's nonlinearity, since W is read on the model itself.
 - **The model's ramp against the transistors.** With the parameters of the runs above (no noise,
   no mismatch) the model's 8-point ramp reads 44, 178, 311, 445, 578, 712, 845, 979 at tt,
   47 ... 977 at slow and 38 ... 985 at fast: spans of 93.65, 93.15 and 94.85 %, against 94.35,
   93.75 and 95.25 % in the chain of commit 9e2a8cf. That 0.6 % puts the end codes 2 to 4 LSB
-  apart, above the model_agree row's 1 LSB; the chain does not print model_diff_lsb yet. The
-  cdac1 weights are small-signal, but alpha moves by only 0.1 % over +-0.2 V of top-plate bias
-  (tt), so the junctions do not explain it.
+  apart, above the model_agree row's 1 LSB.
+
+We then compared the model with one conversion of the transistor core. A development deck, not
+committed, ran the core of commit 9e2a8cf at tt with the controller's waveforms as PWL sources
+through the kit buffers, the hookup's references and source resistors, and five slots: a settle
+slot, forced codes 15 and 16 at dither state 0, and two conversions at +5 and +48 mV. It took
+6 CPU-minutes. The chain's own ramp gives the rest: its stage-2 codes rise by 40 and 41 over three
+levels inside the segments and fall by 51 across the 15/16 boundary.
+
+| quantity (tt) | model deck | core deck |
+|---|---|---|
+| residue of forced code 15 / 16 | +26.68 / -26.68 mV | +26.33 / -26.31 mV |
+| top-plate common mode, forced / conversion | 0.900 V | 0.8995 / 0.885 V |
+| held residue over input in a conversion | 1 | 0.9977 |
+| amplifier gain, forced / conversion | 9.33 near +-22.5 mV | 9.02 / 9.04 |
+| amplifier kick on the held residue, deck with the controller's cycles | -2.9 % | -3.1 % |
+
+- **The short stage-1 MSB step was an error of the cdac1 deck.** The deck solved two bits a run,
+  one driven in phase and one in quadrature, and took both weights as real. The drivers'
+  on-resistance gives every transfer an imaginary part of 0.4e-4 to 4e-4 at 1 MHz, which leaked
+  from one bit into the other: weights moved by up to 0.1 %, and the step between codes 15 and
+  16 came out 1.6 % short of the mean step. With one bit a run the weights are binary to within
+  0.01 % on both sides (p side at tt: 0.0296437, 0.0592875, 0.118575, 0.237150, 0.474300), so the
+  15/16 step equals the mean step. The core deck agrees: the forced step and the mean step of the
+  chain's ramp differ by less than 0.5 %. The deck now drives one bit a run. In a run at tt
+  (`signoff sim signoff/bampipe.toml model --corner tt --samples 0`, development run of this
+  change) sndr reads 59.54 dB against 57.53, dnl +0.375 LSB (the rounding alone), inl -0.25 LSB
+  against +0.93, and W 70.5 against a true step of 70.31 (weight_error +0.19 codes).
+  Four mismatch draws at tt (`--samples 4`, same change) read dnl 0.37 to 0.50 LSB, sndr 59.23
+  to 59.45 dB and weight_error -0.17 to +0.32 codes, one draw outside +-0.25. Slow and fast were
+  not rerun.
+- **Every stage-1 step of the core is about 1 % shorter than the cdac1 weights give.** The forced
+  15/16 step reads 52.64 mV at the top plates against 53.35 mV, and the chain's mean step, from
+  its span, about 52.9 mV at the input. This is the model's remaining span error: its ramp still
+  reads 44 ... 979 at tt against 41 ... 983 (3, 3, 1, 1, 0, -2, -3, -4 LSB apart). The core's 8 fF
+  top-plate wire, absent from the cdac1 deck, covers only 0.26 %. Not found yet. The gain does
+  not depend on the slot kind, so the chain's W holds for its conversions.
+- **The amplifier deck reads a gain about 3 % above the loop's.** At 50 ns a level the deck's
+  precharge is 32.5 ns against 81.25 ns in the converter. With 100 ns a level it read 9.03, and
+  with the controller's own cycles (amp in c9..c11, smp2 open from c11 to c3) 9.18, 9.21 with
+  amp and smp2 through kit buffers and 9.31 with cmp2 clocked (development runs at tt on the
+  cells of commit 9e2a8cf). Either timing doubles the deck's 20 CPU-seconds, so it keeps 50 ns.
+  The offset goes into W and the combination on the model alike, so it moves no code, but the
+  model's W stays about 3 % above the chain's.
 
 ## Crossed corners
 
