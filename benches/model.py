@@ -30,8 +30,21 @@ STAGE2_UNITS = 63.5                # switched units a side of cdac2 plus the hal
 AMP_LEVELS = [0.0, -0.045, -0.0225, 0.0225, 0.045]
 AMP_CYCLE_NS = 50.0
 
+# converter timing for the cdac1 transient
+PERIOD_NS = 100.0
+AMP_HIGH_NS = 18.75                # amp from c9 to c12
+RELEASE_AFTER_AMP_NS = 44.0        # cal and rst1 fall, frc1 rises, as in a forced slot
+TRACK_AFTER_AMP_NS = 20.7          # clk_samp rises at c15
+TRACK_NS = 25.0
+CDAC1_MAX_STEP_NS = 0.5
+# differential input and forced code of each cdac1 transient period; the codes leave
+# residues inside +-26 mV
+STAGE1_LEVELS = [(0.0, 15), (0.4, 23), (0.8, 31)]
+CDAC2_TOP_F = 1.2e-12              # a side: 63 units, the dither and the fixed capacitor
+
 PARAMETER_NAMES = (
     ["vref", "temp_k", "c1_top_f", "alpha", "seed"]
+    + [f"stage1_{name}_{index}" for index in range(3) for name in ("held", "scale")]
     + [f"w1{side}_{bit}" for side in "pn" for bit in range(5)]
     + ["cmp1_offset_v", "cmp1_noise_v", "sample_noise_v"]
     + [f"amp_g{power}" for power in range(4)]
@@ -76,10 +89,50 @@ def deck_head(title, header, netlist):
 FORCED_CODE = 0b10101
 
 
+def stage1_slot_points(vdd):
+    """PWL points of the cdac1 transient and the times of its readings: one period of the
+    converter's timing for each of STAGE1_LEVELS, each after an amplify phase. The first level
+    starts from the calibration short as a forced slot does, the others from the samplers."""
+    points = {name: [f"0 {vdd}"] for name in ("cal", "rst")}
+    points.update({name: ["0 0"] for name in ("amp", "frc", "clks", "level")})
+    points.update({f"p{bit}": [f"0 {vdd if (STAGE1_LEVELS[0][1] >> bit) & 1 else 0}"] for bit in range(5)})
+    readings = []
+
+    def step(name, time, before, after):
+        points[name] += [f"{time:.2f}n {before}", f"{time + 0.1:.2f}n {after}"]
+
+    for index, (level, code) in enumerate(STAGE1_LEVELS):
+        start = index * PERIOD_NS
+        end = start + 0.5 + AMP_HIGH_NS
+        step("amp", start + 0.5, 0, vdd)
+        step("amp", end, vdd, 0)
+        if index == 0:
+            release = end + RELEASE_AFTER_AMP_NS
+            step("cal", release, vdd, 0)
+        else:
+            step("frc", end - 0.1, vdd, 0)
+            step("rst", end + 0.1, 0, vdd)
+            for bit in range(5):
+                before = vdd if (STAGE1_LEVELS[index - 1][1] >> bit) & 1 else 0
+                step(f"p{bit}", end + 1, before, vdd if (code >> bit) & 1 else 0)
+            step("level", end + 1, STAGE1_LEVELS[index - 1][0], level)
+            step("clks", end + TRACK_AFTER_AMP_NS, 0, vdd)
+            release = end + TRACK_AFTER_AMP_NS + TRACK_NS
+            step("clks", release, vdd, 0)
+        step("rst", release + 0.1, vdd, 0)
+        step("frc", release + 1, 0, vdd)
+        readings.append((release + 0.9, start + PERIOD_NS))
+    return points, readings
+
+
 def cdac1_deck(header, netlist, vdd):
-    """Bit weights of cdac1: a small-signal current into each bottom plate in turn, its top-plate
-    difference over its bottom-plate voltage, with the drivers forced to FORCED_CODE and the top
-    plates on their real loads."""
+    """Bit weights of cdac1 and their large-signal scale.
+
+    Small signal: a current into each bottom plate in turn, its top-plate difference over its
+    bottom-plate voltage, with the drivers forced to FORCED_CODE and the top plates on their
+    real loads. Transient: one period of the converter's timing for each of STAGE1_LEVELS; the
+    top-plate difference held_k once the top plates are released and res_k after the forced code
+    has settled, just before the amplifier takes it."""
     nodesets, injections = [], []
     for bit in range(5):
         up = (FORCED_CODE >> bit) & 1
@@ -87,7 +140,10 @@ def cdac1_deck(header, netlist, vdd):
                         f"v(xdut.xbit{bit}.down_n)={vdd if up else 0}")
         for side in "pn":
             injections.append(f"i{side}{bit} 0 xdut.bottom{bit}{side} dc 0 ac 0")
-    pointers = "\n".join(f"vp{bit} p{bit} 0 {vdd if (FORCED_CODE >> bit) & 1 else 0}" for bit in range(5))
+    points, readings = stage1_slot_points(vdd)
+    controls = [f"v{name}_src {name}_src 0 pwl({' '.join(points[name])})" for name in points]
+    pointers = [f"bp{bit} p{bit} 0 v = v(mode) ? v(p{bit}_src) : {vdd if (FORCED_CODE >> bit) & 1 else 0}"
+                for bit in range(5)]
     runs = []
     for side in "pn":
         sign = "" if side == "p" else "-"
@@ -97,7 +153,10 @@ def cdac1_deck(header, netlist, vdd):
             runs.append(f"alter @i{side}{bit}[acmag] = 1\nac lin 1 1meg 1meg\n"
                         f"let w1{side}_{bit} = {sign}real((v(topp) - v(topn))/v(xdut.bottom{bit}{side}))\n"
                         f"print w1{side}_{bit}\nalter @i{side}{bit}[acmag] = 0\ndestroy all\n")
-    return deck_head("cdac1 bit weights and top-plate capacitance", header, netlist) + f"""
+    measures = "".join(f"meas tran held_{index} find vd at={held:.2f}n\nmeas tran res_{index} find vd at={res:.2f}n\n"
+                       for index, (held, res) in enumerate(readings))
+    end = len(STAGE1_LEVELS) * PERIOD_NS + 0.5
+    return deck_head("cdac1 bit weights and their large-signal scale", header, netlist) + f"""
 vdd vdd 0 {{vdd}}
 
 * REFERENCES
@@ -111,22 +170,47 @@ itop 0 topp dc 0 ac 0
 * held at vcm through 1 Gohm for the operating point only: 50 kohm of reactance at 1 MHz
 rholdp topp vcm 1g
 rholdn topn vcm 1g
+cwire_p topp 0 8f
+cwire_n topn 0 8f
+
+* INPUT
+* through the hookup's source resistance
+binp inp_src 0 v = 0.9 + v(level_src)/2
+binn inn_src 0 v = 0.9 - v(level_src)/2
+rinp inp_src inp 200
+rinn inn_src inn 200
 
 * LOADS
-* samplers holding, cmp1 in reset, amplifier precharging, as during the stage-1 decisions
-xsp vcm topp 0 vdd vdd 0 bootsw
-xsn vcm topn 0 vdd vdd 0 bootsw
+* cmp1 in reset; the amplifier precharging except in the transient's amplify phases
+xsp inp topp clks_src vdd vdd 0 bootsw
+xsn inn topn clks_src vdd vdd 0 bootsw
 xcmp topp topn 0 vdd cmp_p cmp_n vdd 0 cmp1
-xamp topp topn amp_p amp_n 0 vdd vcm vdd 0 resamp
+xamp topp topn amp_p amp_n amp vdd vcm vdd 0 resamp
+* cdac2's top plates, tracking while the amplifier integrates
+cload_p amp_p 0 {CDAC2_TOP_F}
+cload_n amp_n 0 {CDAC2_TOP_F}
+
+* CONTROLS
+* mode 0 for the small-signal runs: drivers forced to FORCED_CODE, amplifier precharging.
+* mode 1 for the transient: the amplifier fires each period, because its input pair's tail
+* floats in precharge and charges up to the higher top plate less a threshold. The pair's gate
+* capacitance on the top plates then depends on the input and on the time since the amplify
+* phase, and shortens the stage-1 step by about 1 % at tt.
+vmode mode 0 0
+{chr(10).join(controls)}
+bamp amp 0 v = v(amp_src) * v(mode)
+bcal cal 0 v = v(cal_src) * v(mode)
+brst rst 0 v = v(rst_src) * v(mode)
+bfrc frc 0 v = v(mode) ? v(frc_src) : {vdd}
+{chr(10).join(pointers)}
 
 * FORCED CODE
 * clk low keeps the pointer latches open and frc1 sets each driver from its pointer; the
 * other latch of each driver is bistable at the operating point, so it is given its reset state
-{pointers}
-vfrc frc 0 {{vdd}}
-xdut topp topn 0 p4 p3 p2 p1 p0 0 0 q4 q3 q2 q1 q0 0 frc 0 vrefp vcm vrefn vdd 0 cdac1
+xdut topp topn 0 p4 p3 p2 p1 p0 0 0 q4 q3 q2 q1 q0 rst frc cal vrefp vcm vrefn vdd 0 cdac1
 {chr(10).join(nodesets)}
 {chr(10).join(injections)}
+.options klu trtol=1
 .control
 {''.join(runs)}alter @itop[acmag] = 1
 ac lin 1 1meg 1meg
@@ -137,7 +221,11 @@ op
 let vref = v(vrefp) - v(vcm)
 let vref_low = v(vcm) - v(vrefn)
 print vref vref_low
-.endc
+destroy all
+alter vmode dc = 1
+tran 20p {end:.1f}n 0 {CDAC1_MAX_STEP_NS}n
+let vd = v(topp) - v(topn)
+{measures}.endc
 .end
 """
 
@@ -358,6 +446,23 @@ def fit_polynomial(x, y, degree=3):
     return [matrix[k][size] / matrix[k][k] for k in range(size)]
 
 
+def stage1_scales(parameters, cdac1):
+    """Held input and DAC scale of each cdac1 transient period: the step from the held top-plate
+    difference to the residue over what the small-signal weights give for that code."""
+    held, scales = [], []
+    for index, (_, code) in enumerate(STAGE1_LEVELS):
+        small_signal = small_signal_dac(parameters, code)
+        large_signal = cdac1[f"res_{index}"] - cdac1[f"held_{index}"]
+        scale = large_signal / small_signal
+        if not 0.9 < scale < 1.05:
+            raise BenchError(f"cdac1 transient period {index}: the step is {scale:.4f} of the small-signal step")
+        held.append(cdac1[f"held_{index}"])
+        scales.append(scale)
+    if not 0 < abs(held[1]) < abs(held[2]):
+        raise BenchError("cdac1 transient: the held inputs do not rise from period to period")
+    return [abs(value) for value in held], scales
+
+
 def parameters_from_measures(cdac1, cmp1, cmp2, stage2, noise_amp, temp_c, seed):
     """The model's parameters from the measures of each block deck (dicts of name to value)."""
     temp_k = temp_c + 273.15
@@ -367,8 +472,12 @@ def parameters_from_measures(cdac1, cmp1, cmp2, stage2, noise_amp, temp_c, seed)
     for side in "pn":
         for bit in range(5):
             p[f"w1{side}_{bit}"] = cdac1[f"w1{side}_{bit}"]
+    held, scales = stage1_scales(p, cdac1)
+    for index in range(len(STAGE1_LEVELS)):
+        p[f"stage1_held_{index}"] = 0.0 if index == 0 else held[index]
+        p[f"stage1_scale_{index}"] = scales[index]
     switched = sum(p[f"w1{side}_{bit}"] for side in "pn" for bit in range(5)) / 2
-    p["alpha"] = switched * 32 / 31
+    p["alpha"] = switched * 32 / 31 * scales[-1]
     p["sample_noise_v"] = math.sqrt(2 * BOLTZMANN * temp_k / p["c1_top_f"])
     p["cmp1_offset_v"], p["cmp1_noise_v"] = cmp1["offset_v"], cmp1["noise_v"]
     p["cmp2_offset_v"], p["cmp2_noise_v"] = cmp2["offset_v"], cmp2["noise_v"]
@@ -426,13 +535,37 @@ def read_parameters(path):
     return parameters
 
 
-def stage1_residue(parameters, code):
-    """Stage-1 top-plate difference after forcing code at zero input."""
+def small_signal_dac(parameters, code):
+    """Top-plate step of a stage-1 code from the small-signal weights."""
     total = 0.0
     for bit in range(5):
         weight = parameters[f"w1p_{bit}"] + parameters[f"w1n_{bit}"]
         total += weight if (code >> bit) & 1 else -weight
     return -parameters["vref"] * total
+
+
+def stage1_dac(parameters, code, held=0.0):
+    """Top-plate step of a stage-1 code at an input of magnitude held: the residue less the
+    held input."""
+    return small_signal_dac(parameters, code) * stage1_scale(parameters, held)
+
+
+def stage1_scale(parameters, held):
+    """DAC scale at an input of magnitude held: linear between the transient's held inputs,
+    constant beyond the last."""
+    points = [(parameters[f"stage1_held_{index}"], parameters[f"stage1_scale_{index}"]) for index in range(3)]
+    magnitude = abs(held)
+    if magnitude >= points[-1][0]:
+        return points[-1][1]
+    for (low, low_scale), (high, high_scale) in zip(points, points[1:]):
+        if magnitude <= high:
+            return low_scale + (high_scale - low_scale) * (magnitude - low) / (high - low)
+    raise BenchError("stage-1 scale points out of order")
+
+
+def stage1_residue(parameters, code):
+    """Stage-1 top-plate difference after forcing code at zero input."""
+    return stage1_dac(parameters, code)
 
 
 def amplified(parameters, x):
@@ -597,7 +730,8 @@ def extract_parameters(header, netlist, workdir, corner, vdd, seed):
     logs = run_ngspice(decks, workdir)
     levels = range(len(AMP_LEVELS))
     cdac1 = read_measures(logs["cdac1"], [f"w1{side}_{bit}" for side in "pn" for bit in range(5)]
-                          + ["c1_top_f", "vref"])
+                          + ["c1_top_f", "vref"]
+                          + [f"{name}_{index}" for index in range(len(STAGE1_LEVELS)) for name in ("held", "res")])
     cmp1 = read_measures(logs["cmp1"], ["offset_v", "noise_v", "tint"])
     cmp2 = read_measures(logs["cmp2"], ["offset_v", "noise_v", "tint"])
     stage2 = read_measures(logs["stage2"], [f"{name}_{k}" for k in levels for name in ("vi", "vo", "ta")]
@@ -676,6 +810,8 @@ def main():
     print(f"weight_error_codes = {weight_error(noisy, true):.4f}")
     print(f"calerr = {weights[-1][1]}")
     print(f"alpha = {parameters['alpha']:.5f}")
+    for index in range(len(STAGE1_LEVELS)):
+        print(f"stage1_scale_{index} = {parameters[f'stage1_scale_{index}']:.5f}")
     print(f"amp_gain = {parameters['amp_g1']:.4f}")
     print(f"amp_offset_mv = {-1e3 * parameters['amp_g0'] / parameters['amp_g1']:.4f}")
     print(f"cmp1_offset_mv = {1e3 * parameters['cmp1_offset_v']:.4f}")

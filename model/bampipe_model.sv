@@ -31,6 +31,8 @@ module bampipe_model (
   // PARAMETERS
   real vref;                  // vrefp - vcm = vcm - vrefn
   real w1p[0:4], w1n[0:4];    // cdac1 bit weights, fraction of the top-plate capacitance
+  real held_point[0:2];       // input magnitudes at which the stage-1 scale was taken
+  real scale_point[0:2];      // large-signal over small-signal stage-1 step there
   real cmp1_offset, cmp1_noise;
   real sample_noise;          // differential kT/C left by the sampler and by the calibration short
   real amp_gain[0:3];         // held stage-2 difference = sum of amp_gain[k] * input^k
@@ -75,6 +77,10 @@ module bampipe_model (
       w1p[k] = parameter_value($sformatf("w1p_%0d", k));
       w1n[k] = parameter_value($sformatf("w1n_%0d", k));
     end
+    for (int k = 0; k < 3; k++) begin
+      held_point[k]  = parameter_value($sformatf("stage1_held_%0d", k));
+      scale_point[k] = parameter_value($sformatf("stage1_scale_%0d", k));
+    end
     cmp1_offset  = parameter_value("cmp1_offset_v");
     cmp1_noise   = parameter_value("cmp1_noise_v");
     sample_noise = parameter_value("sample_noise_v");
@@ -109,11 +115,24 @@ module bampipe_model (
   endfunction
 
   // STAGE 1
-  // top-plate difference = held input - vref * sum over bits of (w1p + w1n) * state, with a
-  // bit's state +1 when its driver has taken "up" (p side to vrefn, n side to vrefp), -1 for
-  // "down" and 0 at vcm
+  // top-plate difference = held input - scale * vref * sum over bits of (w1p + w1n) * state,
+  // with a bit's state +1 when its driver has taken "up" (p side to vrefn, n side to vrefp), -1
+  // for "down" and 0 at vcm. The scale stands for the amplifier's input pair on the top plates:
+  // its tail floats up to the higher top plate while the input is tracked, so the pair's gate
+  // capacitance, and the step, depend on the input's magnitude.
   real        held1;
   logic [4:0] up1, down1;
+
+  function real stage1_scale(input real held);
+    real magnitude;
+    magnitude = (held < 0.0) ? -held : held;
+    if (magnitude >= held_point[2]) return scale_point[2];
+    for (int k = 0; k < 2; k++)
+      if (magnitude <= held_point[k + 1])
+        return scale_point[k] + (scale_point[k + 1] - scale_point[k])
+               * (magnitude - held_point[k]) / (held_point[k + 1] - held_point[k]);
+    return scale_point[2];
+  endfunction
 
   function real residue1();
     real sum;
@@ -121,7 +140,7 @@ module bampipe_model (
     for (int k = 0; k < 5; k++)
       if (up1[k]) sum += w1p[k] + w1n[k];
       else if (down1[k]) sum -= w1p[k] + w1n[k];
-    return held1 - vref * sum;
+    return held1 - stage1_scale(held1) * vref * sum;
   endfunction
 
   // the sampling instant and the release of the calibration short

@@ -95,6 +95,8 @@ def ideal_parameters(gain=9.0, cubic=0.0):
     for bit in range(5):
         p[f"w1p_{bit}"] = p[f"w1n_{bit}"] = unit1 * 2 ** bit
     p.update({"amp_g0": 0.0, "amp_g1": gain, "amp_g2": 0.0, "amp_g3": cubic})
+    for index, (held, scale) in enumerate([(0.0, 1.0), (0.4, 1.0), (0.8, 1.0)]):
+        p[f"stage1_held_{index}"], p[f"stage1_scale_{index}"] = held, scale
     unit2 = 0.008
     for bit in range(1, 7):
         p[f"w2p_{bit}"] = p[f"w2n_{bit}"] = unit2 * 2 ** (bit - 1)
@@ -115,6 +117,71 @@ def test_stage1_residue_signs():
     p = ideal_parameters()
     assert model.stage1_residue(p, 15) > 0 > model.stage1_residue(p, 16)
     assert model.stage1_residue(p, 15) == pytest.approx(-model.stage1_residue(p, 16))
+
+
+def test_true_weight_follows_the_stage1_scale_at_zero_input():
+    p = ideal_parameters()
+    p["stage1_scale_0"] = 0.99
+    p["stage1_scale_2"] = 0.5
+    assert model.true_weight(p) == pytest.approx(0.99 * model.true_weight(ideal_parameters()))
+
+
+def scale_parameters():
+    return {"stage1_held_0": 0.0, "stage1_scale_0": 0.99, "stage1_held_1": 0.4, "stage1_scale_1": 0.995,
+            "stage1_held_2": 0.8, "stage1_scale_2": 0.997}
+
+
+def test_stage1_scale_between_and_beyond_its_points():
+    p = scale_parameters()
+    assert model.stage1_scale(p, 0.0) == pytest.approx(0.99)
+    assert model.stage1_scale(p, 0.2) == pytest.approx(0.9925)
+    assert model.stage1_scale(p, -0.6) == pytest.approx(0.996)
+    assert model.stage1_scale(p, 0.9) == pytest.approx(0.997)
+
+
+def transient_measures(scales=(0.99, 0.995, 0.997), held=(0.0, 0.4, 0.8)):
+    p = ideal_parameters()
+    measures = {}
+    for index, (_, code) in enumerate(model.STAGE1_LEVELS):
+        measures[f"held_{index}"] = held[index]
+        measures[f"res_{index}"] = held[index] + scales[index] * model.small_signal_dac(p, code)
+    return p, measures
+
+
+def test_stage1_scales_from_the_transient():
+    p, measures = transient_measures()
+    held, scales = model.stage1_scales(p, measures)
+    assert held == pytest.approx([0.0, 0.4, 0.8])
+    assert scales == pytest.approx([0.99, 0.995, 0.997])
+
+
+def test_stage1_scales_catch_a_swapped_reading():
+    p, measures = transient_measures()
+    measures["held_1"], measures["res_1"] = measures["res_1"], measures["held_1"]
+    with pytest.raises(BenchError):
+        model.stage1_scales(p, measures)
+
+
+def test_stage1_scales_catch_a_doubled_step():
+    p, measures = transient_measures(scales=(0.99, 1.99, 0.997))
+    with pytest.raises(BenchError):
+        model.stage1_scales(p, measures)
+
+
+def test_stage1_scales_need_rising_inputs():
+    p, measures = transient_measures(held=(0.0, 0.8, 0.4))
+    with pytest.raises(BenchError):
+        model.stage1_scales(p, measures)
+
+
+def test_cdac1_deck_reads_each_transient_period():
+    deck = model.cdac1_deck("header.spice", "cells.spice", 1.8)
+    points, readings = model.stage1_slot_points(1.8)
+    assert len(readings) == len(model.STAGE1_LEVELS)
+    for index, (held, res) in enumerate(readings):
+        assert held < res <= (index + 1) * model.PERIOD_NS
+        assert f"meas tran held_{index} find vd at=" in deck
+        assert f"meas tran res_{index} find vd at=" in deck
 
 
 def test_weight_error_sign():
@@ -211,6 +278,9 @@ def deck_measures(gain=9.0):
     levels = model.AMP_LEVELS
     cdac1 = {f"w1{side}_{bit}": 0.0296 * 2 ** bit for side in "pn" for bit in range(5)}
     cdac1.update({"vref": 0.45, "c1_top_f": 3.06e-12})
+    for index, (level, code) in enumerate(model.STAGE1_LEVELS):
+        cdac1[f"held_{index}"] = level
+        cdac1[f"res_{index}"] = level + 0.99 * model.small_signal_dac(cdac1, code)
     comparator = {"offset_v": -1e-3, "noise_v": 3e-4, "tint": 2.3e-10}
     stage2 = {f"vi_{k}": level for k, level in enumerate(levels)}
     stage2.update({f"vo_{k}": gain * level for k, level in enumerate(levels)})
@@ -225,7 +295,9 @@ def test_parameters_from_the_deck_measures():
     assert p["sample_noise_v"] == pytest.approx(math.sqrt(2 * model.BOLTZMANN * 300.15 / 3.06e-12))
     assert p["amp_noise_v"] == pytest.approx(5.44e-9 / math.sqrt(2 * 5.8e-9))
     assert p["w2p_6"] == pytest.approx(32 * 0.4975 / 63.5)
-    assert p["alpha"] == pytest.approx(0.0296 * 31 * 32 / 31)
+    assert p["alpha"] == pytest.approx(0.0296 * 31 * 32 / 31 * 0.99)
+    assert p["stage1_scale_1"] == pytest.approx(0.99)
+    assert p["stage1_held_2"] == pytest.approx(0.8)
 
 
 def test_a_negative_amplifier_gain_fails():
