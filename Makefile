@@ -64,7 +64,7 @@ layout-png: layout
 	done
 
 # the main job: the whole converter at typical, its codes and figures
-chain: all
+chain: all flow
 	signoff sim signoff/bampipe.toml chain --corner tt
 	grep -h "^CODE\|^WEIGHT" $(BUILD)/signoff/bampipe.sim.chain/spec/chain/tt/wake.log \
 	  $(BUILD)/signoff/bampipe.sim.chain/spec/chain/tt/ramp.log

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from chain import BenchError, bench_environment, core_deck, parse_records, period_start, run_ngspice, sample_period  # noqa: E402
+from chain import (CODE_AFTER_C0_NS, BenchError, bench_environment, core_deck, parse_records,  # noqa: E402
+                   period_start, run_ngspice, sample_period)
 
 SAMPLES = 32
 SIGNAL_BIN = 15               # 15 cycles in 32 samples at 10 MS/s: 4.6875 MHz
@@ -42,6 +43,11 @@ def sndr_db(samples, signal_bin=SIGNAL_BIN):
     return 10 * np.log10(signal / rest)
 
 
+def half_end():
+    """End of a half's run: 1 ns after the code of its last sample is taken."""
+    return period_start(FIRST_PERIOD + HALF) + CODE_AFTER_C0_NS + 1.0
+
+
 def half_deck(header, netlist, vdd, corner, sign):
     # Sixteen samples of this sine take 7.5 cycles, so the second half of the record is the same
     # sine inverted: two runs of 16 conversions after identical wake-ups give the 32 in half the time.
@@ -51,7 +57,7 @@ vinn_src inn_src 0 sin(0.9 {-amplitude:.5f} {FREQUENCY_HZ:.6g} 0 0 17)
 vrstn_src rstn_src 0 pwl(0 0 40n 0 40.1n {vdd})
 vpd_src pd_src 0 0
 .save i(vdd)"""
-    end = period_start(FIRST_PERIOD + HALF) + 40.0
+    end = half_end()
     return core_deck("bampipe sine", header, netlist, corner, stimulus, end, "")
 
 

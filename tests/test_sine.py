@@ -67,3 +67,9 @@ def test_nyquist_tone_counts_once():
     nyquist = 0.01 * np.cos(np.pi * n)
     expected = 10 * np.log10(0.5 / 0.01 ** 2)
     assert sine.sndr_db(signal + nyquist) == pytest.approx(expected, abs=0.01)
+
+
+def test_half_runs_past_its_last_code():
+    last_code_ns = sine.period_start(sine.FIRST_PERIOD + sine.HALF) + chain.CODE_AFTER_C0_NS
+    assert sine.half_end() > last_code_ns
+    assert chain.sample_period(last_code_ns) == sine.FIRST_PERIOD + sine.HALF - 1
