@@ -65,8 +65,9 @@ part is not built yet stands in signoff/pending until that part lands.
      - The power rows cannot see the logic
      - serious
      - the routed netlist's power from OpenSTA with SPEF is added to the transistors'
-     - rows logic_power and logic_pd (routed netlist in Icarus on a chain trace, OpenSTA with the
-       routed SPEF); planted fault clock_never_stops fails logic_pd
+     - rows power and pd_current: the chain replays each deck's record of the logic's inputs on the
+       routed netlist in Icarus and adds OpenSTA's power with the routed SPEF; rows logic_power and
+       logic_pd on a committed trace; planted fault clock_never_stops fails logic_pd
    * - S1
      - cmp2 decided and switched cdac2's MSB in c11 while smp2 was still closed for up to 3 ns
      - serious
@@ -138,8 +139,8 @@ part is not built yet stands in signoff/pending until that part lands.
    * - C9
      - DNL rests on cdac1 mismatch and the weight's reading noise
      - serious
-     - cdac1 unit 6.6 x 6.6 um for 0.07 % sigma with wider switches and calibration short; reading noise estimated from .noise at 0.06 to 0.12 stage-2 code rms
-     - design notes (noise estimate); model dnl over 20 draws a corner: not built yet (pending)
+     - cdac1 unit 6.6 x 6.6 um for 0.07 % sigma with wider switches and calibration short; reading noise estimated from .noise at 0.06 to 0.12 stage-2 code rms, applied in the model as seeded random numbers
+     - design notes (noise estimate, Model); row dnl on the model over 20 draws at every corner
    * - C10
      - The combination does not fit one bit cycle at slow (slack -6.7 ns)
      - serious
@@ -160,7 +161,8 @@ part is not built yet stands in signoff/pending until that part lands.
    * - C13
      - Faults rerun long rows at every corner
      - moderate
-     - every fault is aimed at a short row: the clock stop at logic_pd, the clamp swap at ctrl_bench
+     - every fault is aimed at a short row: the clock stop at logic_pd, the clamp swap at ctrl_bench,
+       the missing cdac1 unit at the model's sndr (three runs), the short cmp1 pair at cmp1_offset
      - .ci/run CPU time
    * - C14
      - calerr is never exercised
@@ -171,6 +173,7 @@ part is not built yet stands in signoff/pending until that part lands.
    * - C15
      - The weight's accuracy is never judged under noise
      - moderate
-     - open: the model prints each noisy draw's weight error
+     - the model prints each noisy draw's weight error against its true stage-1 step (row
+       weight_error at +-1/4 code)
      - ctrl bench with the model's noise off: the weight within 1/4 code in every gain case; the
        model's own row
