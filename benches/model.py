@@ -40,6 +40,10 @@ CDAC1_MAX_STEP_NS = 0.5
 # differential input and forced code of each cdac1 transient period; the codes leave
 # residues inside +-26 mV
 STAGE1_LEVELS = [(0.0, 15), (0.4, 23), (0.8, 31)]
+NOMINAL_CODE_STEP = 0.0527         # stage-1 step at the top plates, only to pick the lumped steps
+NOMINAL_WEIGHT = 0.95
+STAGE1_ARRAY_F = 31 * 91.1e-15     # 6.6 um units with the kit's edge growth
+STAGE1_FIXED_F = 91.1e-15 + 33e-15 + 5e-15   # fixed unit, wiring, the calibration short's junction
 CDAC2_TOP_F = 1.2e-12              # a side: 63 units, the dither and the fixed capacitor
 
 PARAMETER_NAMES = (
@@ -90,12 +94,11 @@ FORCED_CODE = 0b10101
 
 
 def stage1_slot_points(vdd):
-    """PWL points of the cdac1 transient and the times of its readings: one period of the
-    converter's timing for each of STAGE1_LEVELS, each after an amplify phase. The first level
-    starts from the calibration short as a forced slot does, the others from the samplers."""
-    points = {name: [f"0 {vdd}"] for name in ("cal", "rst")}
-    points.update({name: ["0 0"] for name in ("amp", "frc", "clks", "level")})
-    points.update({f"p{bit}": [f"0 {vdd if (STAGE1_LEVELS[0][1] >> bit) & 1 else 0}"] for bit in range(5)})
+    """PWL points of the stage-1 deck and the times of its readings: one period of the
+    converter's timing for each of STAGE1_LEVELS, each after an amplify phase. The top plates
+    are released 44 ns after it in the first period, as the calibration short is in a forced
+    slot, and track the level from c15 to c3 in the others, as the samplers do."""
+    points = {"amp": ["0 0"], "level": ["0 0"], "track": [f"0 {vdd}"], "step": ["0 0"]}
     readings = []
 
     def step(name, time, before, after):
@@ -108,31 +111,27 @@ def stage1_slot_points(vdd):
         step("amp", end, vdd, 0)
         if index == 0:
             release = end + RELEASE_AFTER_AMP_NS
-            step("cal", release, vdd, 0)
         else:
-            step("frc", end - 0.1, vdd, 0)
-            step("rst", end + 0.1, 0, vdd)
-            for bit in range(5):
-                before = vdd if (STAGE1_LEVELS[index - 1][1] >> bit) & 1 else 0
-                step(f"p{bit}", end + 1, before, vdd if (code >> bit) & 1 else 0)
-            step("level", end + 1, STAGE1_LEVELS[index - 1][0], level)
-            step("clks", end + TRACK_AFTER_AMP_NS, 0, vdd)
+            previous_level, previous_code = STAGE1_LEVELS[index - 1]
+            step("step", end + 0.1, f"{lumped_step(previous_code):.6f}", 0)
+            step("level", end + 1, previous_level, level)
+            step("track", end + TRACK_AFTER_AMP_NS, 0, vdd)
             release = end + TRACK_AFTER_AMP_NS + TRACK_NS
-            step("clks", release, vdd, 0)
-        step("rst", release + 0.1, vdd, 0)
-        step("frc", release + 1, 0, vdd)
+        step("track", release, vdd, 0)
+        step("step", release + 1, 0, f"{lumped_step(code):.6f}")
         readings.append((release + 0.9, start + PERIOD_NS))
     return points, readings
 
 
-def cdac1_deck(header, netlist, vdd):
-    """Bit weights of cdac1 and their large-signal scale.
+def lumped_step(code):
+    """Difference applied to the stage-1 deck's lumped bottom plates for a code."""
+    return -NOMINAL_CODE_STEP * (code - 15.5) / NOMINAL_WEIGHT
 
-    Small signal: a current into each bottom plate in turn, its top-plate difference over its
-    bottom-plate voltage, with the drivers forced to FORCED_CODE and the top plates on their
-    real loads. Transient: one period of the converter's timing for each of STAGE1_LEVELS; the
-    top-plate difference held_k once the top plates are released and res_k after the forced code
-    has settled, just before the amplifier takes it."""
+
+def cdac1_deck(header, netlist, vdd):
+    """Bit weights of cdac1: a small-signal current into each bottom plate in turn, its top-plate
+    difference over its bottom-plate voltage, with the drivers forced to FORCED_CODE and the top
+    plates on their real loads."""
     nodesets, injections = [], []
     for bit in range(5):
         up = (FORCED_CODE >> bit) & 1
@@ -140,10 +139,7 @@ def cdac1_deck(header, netlist, vdd):
                         f"v(xdut.xbit{bit}.down_n)={vdd if up else 0}")
         for side in "pn":
             injections.append(f"i{side}{bit} 0 xdut.bottom{bit}{side} dc 0 ac 0")
-    points, readings = stage1_slot_points(vdd)
-    controls = [f"v{name}_src {name}_src 0 pwl({' '.join(points[name])})" for name in points]
-    pointers = [f"bp{bit} p{bit} 0 v = v(mode) ? v(p{bit}_src) : {vdd if (FORCED_CODE >> bit) & 1 else 0}"
-                for bit in range(5)]
+    pointers = "\n".join(f"vp{bit} p{bit} 0 {vdd if (FORCED_CODE >> bit) & 1 else 0}" for bit in range(5))
     runs = []
     for side in "pn":
         sign = "" if side == "p" else "-"
@@ -153,10 +149,7 @@ def cdac1_deck(header, netlist, vdd):
             runs.append(f"alter @i{side}{bit}[acmag] = 1\nac lin 1 1meg 1meg\n"
                         f"let w1{side}_{bit} = {sign}real((v(topp) - v(topn))/v(xdut.bottom{bit}{side}))\n"
                         f"print w1{side}_{bit}\nalter @i{side}{bit}[acmag] = 0\ndestroy all\n")
-    measures = "".join(f"meas tran held_{index} find vd at={held:.2f}n\nmeas tran res_{index} find vd at={res:.2f}n\n"
-                       for index, (held, res) in enumerate(readings))
-    end = len(STAGE1_LEVELS) * PERIOD_NS + 0.5
-    return deck_head("cdac1 bit weights and their large-signal scale", header, netlist) + f"""
+    return deck_head("cdac1 bit weights and top-plate capacitance", header, netlist) + f"""
 vdd vdd 0 {{vdd}}
 
 * REFERENCES
@@ -173,44 +166,21 @@ rholdn topn vcm 1g
 cwire_p topp 0 8f
 cwire_n topn 0 8f
 
-* INPUT
-* through the hookup's source resistance
-binp inp_src 0 v = 0.9 + v(level_src)/2
-binn inn_src 0 v = 0.9 - v(level_src)/2
-rinp inp_src inp 200
-rinn inn_src inn 200
-
 * LOADS
-* cmp1 in reset; the amplifier precharging except in the transient's amplify phases
-xsp inp topp clks_src vdd vdd 0 bootsw
-xsn inn topn clks_src vdd vdd 0 bootsw
+* samplers holding, cmp1 in reset, amplifier precharging, as during the stage-1 decisions
+xsp vcm topp 0 vdd vdd 0 bootsw
+xsn vcm topn 0 vdd vdd 0 bootsw
 xcmp topp topn 0 vdd cmp_p cmp_n vdd 0 cmp1
-xamp topp topn amp_p amp_n amp vdd vcm vdd 0 resamp
-* cdac2's top plates, tracking while the amplifier integrates
-cload_p amp_p 0 {CDAC2_TOP_F}
-cload_n amp_n 0 {CDAC2_TOP_F}
-
-* CONTROLS
-* mode 0 for the small-signal runs: drivers forced to FORCED_CODE, amplifier precharging.
-* mode 1 for the transient: the amplifier fires each period, because its input pair's tail
-* floats in precharge and charges up to the higher top plate less a threshold. The pair's gate
-* capacitance on the top plates then depends on the input and on the time since the amplify
-* phase, and shortens the stage-1 step by about 1 % at tt.
-vmode mode 0 0
-{chr(10).join(controls)}
-bamp amp 0 v = v(amp_src) * v(mode)
-bcal cal 0 v = v(cal_src) * v(mode)
-brst rst 0 v = v(rst_src) * v(mode)
-bfrc frc 0 v = v(mode) ? v(frc_src) : {vdd}
-{chr(10).join(pointers)}
+xamp topp topn amp_p amp_n 0 vdd vcm vdd 0 resamp
 
 * FORCED CODE
 * clk low keeps the pointer latches open and frc1 sets each driver from its pointer; the
 * other latch of each driver is bistable at the operating point, so it is given its reset state
-xdut topp topn 0 p4 p3 p2 p1 p0 0 0 q4 q3 q2 q1 q0 rst frc cal vrefp vcm vrefn vdd 0 cdac1
+{pointers}
+vfrc frc 0 {{vdd}}
+xdut topp topn 0 p4 p3 p2 p1 p0 0 0 q4 q3 q2 q1 q0 0 frc 0 vrefp vcm vrefn vdd 0 cdac1
 {chr(10).join(nodesets)}
 {chr(10).join(injections)}
-.options klu trtol=1
 .control
 {''.join(runs)}alter @itop[acmag] = 1
 ac lin 1 1meg 1meg
@@ -221,8 +191,71 @@ op
 let vref = v(vrefp) - v(vcm)
 let vref_low = v(vcm) - v(vrefn)
 print vref vref_low
+.endc
+.end
+"""
+
+
+def stage1_deck(header, netlist, vdd):
+    """Large-signal scale of the stage-1 step against the input, with the amplifier, cmp1 and the
+    samplers on the top plates and the array lumped into one capacitor a side.
+
+    Small signal: the top-plate difference over a difference on the lumped bottom plates, w.
+    Transient: one period of the converter's timing for each of STAGE1_LEVELS after an amplify
+    phase. An ideal switch holds the top plates at the level, as the calibration short or the
+    samplers would, and releases them (held_k); the bottom plates then step by the code's DAC
+    value over w, and the top-plate difference is read just before the next amplify phase
+    (res_k)."""
+    points, readings = stage1_slot_points(vdd)
+    measures = "".join(f"meas tran held_{index} find vd at={held:.2f}n\nmeas tran res_{index} find vd at={res:.2f}n\n"
+                       for index, (held, res) in enumerate(readings))
+    end = len(STAGE1_LEVELS) * PERIOD_NS + 0.5
+    return deck_head("stage-1 step scale against the input", header, netlist) + f"""
+vdd vdd 0 {{vdd}}
+vcm_src vcm 0 0.9
+
+* TOP PLATES
+* the switched array as one capacitor a side; the fixed unit and the wiring to ground
+carray_p topp bottomp {STAGE1_ARRAY_F}
+carray_n topn bottomn {STAGE1_ARRAY_F}
+cfixed_p topp 0 {STAGE1_FIXED_F}
+cfixed_n topn 0 {STAGE1_FIXED_F}
+* 1 Gohm to vcm for the operating point only
+rholdp topp vcm 1g
+rholdn topn vcm 1g
+
+* BOTTOM PLATES
+vstep step 0 dc 0 ac 1 pwl({' '.join(points['step'])})
+bbottomp bottomp 0 v = 0.9 + v(step)/2
+bbottomn bottomn 0 v = 0.9 - v(step)/2
+
+* INPUT
+* an ideal switch a side stands for the calibration short and the samplers
+vlevel level 0 pwl({' '.join(points['level'])})
+binp inp 0 v = 0.9 + v(level)/2
+binn inn 0 v = 0.9 - v(level)/2
+vtrack track 0 pwl({' '.join(points['track'])})
+strackp inp topp track 0 hold
+strackn inn topn track 0 hold
+.model hold sw(vt={vdd / 2} vh=0.1 ron=10 roff=1e12)
+
+* LOADS
+* samplers holding, cmp1 in reset, the amplifier firing once a period into cdac2's top plates
+xsp inp topp 0 vdd vdd 0 bootsw
+xsn inn topn 0 vdd vdd 0 bootsw
+xcmp topp topn 0 vdd cmp_p cmp_n vdd 0 cmp1
+vamp amp 0 pwl({' '.join(points['amp'])})
+xamp topp topn amp_p amp_n amp vdd vcm vdd 0 resamp
+cload_p amp_p 0 {CDAC2_TOP_F}
+cload_n amp_n 0 {CDAC2_TOP_F}
+
+.options klu trtol=1
+.control
+op
+ac lin 1 1meg 1meg
+let w_lumped = real(v(topp) - v(topn))
+print w_lumped
 destroy all
-alter vmode dc = 1
 tran 20p {end:.1f}n 0 {CDAC1_MAX_STEP_NS}n
 let vd = v(topp) - v(topn)
 {measures}.endc
@@ -446,24 +479,24 @@ def fit_polynomial(x, y, degree=3):
     return [matrix[k][size] / matrix[k][k] for k in range(size)]
 
 
-def stage1_scales(parameters, cdac1):
-    """Held input and DAC scale of each cdac1 transient period: the step from the held top-plate
-    difference to the residue over what the small-signal weights give for that code."""
+def stage1_scales(stage1):
+    """Held input and DAC scale of each period of the stage-1 deck: the step from the held
+    top-plate difference to the residue over the small-signal step w_lumped times the
+    bottom-plate step."""
     held, scales = [], []
     for index, (_, code) in enumerate(STAGE1_LEVELS):
-        small_signal = small_signal_dac(parameters, code)
-        large_signal = cdac1[f"res_{index}"] - cdac1[f"held_{index}"]
-        scale = large_signal / small_signal
+        small_signal = stage1["w_lumped"] * lumped_step(code)
+        scale = (stage1[f"res_{index}"] - stage1[f"held_{index}"]) / small_signal
         if not 0.9 < scale < 1.05:
-            raise BenchError(f"cdac1 transient period {index}: the step is {scale:.4f} of the small-signal step")
-        held.append(cdac1[f"held_{index}"])
+            raise BenchError(f"stage-1 deck period {index}: the step is {scale:.4f} of the small-signal step")
+        held.append(abs(stage1[f"held_{index}"]))
         scales.append(scale)
-    if not 0 < abs(held[1]) < abs(held[2]):
-        raise BenchError("cdac1 transient: the held inputs do not rise from period to period")
-    return [abs(value) for value in held], scales
+    if not 0 < held[1] < held[2]:
+        raise BenchError("stage-1 deck: the held inputs do not rise from period to period")
+    return held, scales
 
 
-def parameters_from_measures(cdac1, cmp1, cmp2, stage2, noise_amp, temp_c, seed):
+def parameters_from_measures(cdac1, stage1, cmp1, cmp2, stage2, noise_amp, temp_c, seed):
     """The model's parameters from the measures of each block deck (dicts of name to value)."""
     temp_k = temp_c + 273.15
     p = {"temp_k": temp_k, "seed": seed, "vref": cdac1["vref"], "c1_top_f": cdac1["c1_top_f"]}
@@ -472,7 +505,7 @@ def parameters_from_measures(cdac1, cmp1, cmp2, stage2, noise_amp, temp_c, seed)
     for side in "pn":
         for bit in range(5):
             p[f"w1{side}_{bit}"] = cdac1[f"w1{side}_{bit}"]
-    held, scales = stage1_scales(p, cdac1)
+    held, scales = stage1_scales(stage1)
     for index in range(len(STAGE1_LEVELS)):
         p[f"stage1_held_{index}"] = 0.0 if index == 0 else held[index]
         p[f"stage1_scale_{index}"] = scales[index]
@@ -723,21 +756,22 @@ def extract_parameters(header, netlist, workdir, corner, vdd, seed):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     decks = [("stage2", stage2_deck(header, netlist, vdd)), ("cdac1", cdac1_deck(header, netlist, vdd)),
-             ("cmp1", comparator_deck(header, netlist, "cmp1", 0.9)),
+             ("stage1", stage1_deck(header, netlist, vdd)), ("cmp1", comparator_deck(header, netlist, "cmp1", 0.9)),
              ("cmp2", comparator_deck(header, netlist, "cmp2", CMP2_COMMON_MODE)),
              ("noise_amp", deck_head("residue amplifier input noise", header, netlist)
               + (ROOT / "benches" / "noise_resamp.sp").read_text().split("\n", 1)[1])]
     logs = run_ngspice(decks, workdir)
     levels = range(len(AMP_LEVELS))
     cdac1 = read_measures(logs["cdac1"], [f"w1{side}_{bit}" for side in "pn" for bit in range(5)]
-                          + ["c1_top_f", "vref"]
-                          + [f"{name}_{index}" for index in range(len(STAGE1_LEVELS)) for name in ("held", "res")])
+                          + ["c1_top_f", "vref"])
+    stage1 = read_measures(logs["stage1"], ["w_lumped"] + [f"{name}_{index}" for index in range(len(STAGE1_LEVELS))
+                                                           for name in ("held", "res")])
     cmp1 = read_measures(logs["cmp1"], ["offset_v", "noise_v", "tint"])
     cmp2 = read_measures(logs["cmp2"], ["offset_v", "noise_v", "tint"])
     stage2 = read_measures(logs["stage2"], [f"{name}_{k}" for k in levels for name in ("vi", "vo", "ta")]
                            + ["w2p_sum", "w2n_sum"])
     noise_amp = read_measures(logs["noise_amp"], ["inoise_nv"])
-    return parameters_from_measures(cdac1, cmp1, cmp2, stage2, noise_amp, header_temperature(header),
+    return parameters_from_measures(cdac1, stage1, cmp1, cmp2, stage2, noise_amp, header_temperature(header),
                                     model_seed(corner, seed))
 
 

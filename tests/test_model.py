@@ -139,49 +139,51 @@ def test_stage1_scale_between_and_beyond_its_points():
     assert model.stage1_scale(p, 0.9) == pytest.approx(0.997)
 
 
-def transient_measures(scales=(0.99, 0.995, 0.997), held=(0.0, 0.4, 0.8)):
-    p = ideal_parameters()
-    measures = {}
+def stage1_measures(scales=(0.99, 0.995, 0.997), held=(0.0, 0.4, 0.8)):
+    measures = {"w_lumped": 0.92}
     for index, (_, code) in enumerate(model.STAGE1_LEVELS):
         measures[f"held_{index}"] = held[index]
-        measures[f"res_{index}"] = held[index] + scales[index] * model.small_signal_dac(p, code)
-    return p, measures
+        measures[f"res_{index}"] = held[index] + scales[index] * 0.92 * model.lumped_step(code)
+    return measures
 
 
-def test_stage1_scales_from_the_transient():
-    p, measures = transient_measures()
-    held, scales = model.stage1_scales(p, measures)
+def test_stage1_scales_from_the_stage1_deck():
+    held, scales = model.stage1_scales(stage1_measures())
     assert held == pytest.approx([0.0, 0.4, 0.8])
     assert scales == pytest.approx([0.99, 0.995, 0.997])
 
 
 def test_stage1_scales_catch_a_swapped_reading():
-    p, measures = transient_measures()
+    measures = stage1_measures()
     measures["held_1"], measures["res_1"] = measures["res_1"], measures["held_1"]
     with pytest.raises(BenchError):
-        model.stage1_scales(p, measures)
+        model.stage1_scales(measures)
 
 
 def test_stage1_scales_catch_a_doubled_step():
-    p, measures = transient_measures(scales=(0.99, 1.99, 0.997))
     with pytest.raises(BenchError):
-        model.stage1_scales(p, measures)
+        model.stage1_scales(stage1_measures(scales=(0.99, 1.99, 0.997)))
 
 
 def test_stage1_scales_need_rising_inputs():
-    p, measures = transient_measures(held=(0.0, 0.8, 0.4))
     with pytest.raises(BenchError):
-        model.stage1_scales(p, measures)
+        model.stage1_scales(stage1_measures(held=(0.0, 0.8, 0.4)))
 
 
-def test_cdac1_deck_reads_each_transient_period():
-    deck = model.cdac1_deck("header.spice", "cells.spice", 1.8)
+def test_lumped_steps_leave_residues_inside_a_code():
+    for level, code in model.STAGE1_LEVELS:
+        residue = level + model.NOMINAL_WEIGHT * model.lumped_step(code)
+        assert abs(residue) <= model.NOMINAL_CODE_STEP / 2 + 1e-12
+
+
+def test_stage1_deck_reads_each_period():
+    deck = model.stage1_deck("header.spice", "cells.spice", 1.8)
     points, readings = model.stage1_slot_points(1.8)
     assert len(readings) == len(model.STAGE1_LEVELS)
     for index, (held, res) in enumerate(readings):
-        assert held < res <= (index + 1) * model.PERIOD_NS
-        assert f"meas tran held_{index} find vd at=" in deck
-        assert f"meas tran res_{index} find vd at=" in deck
+        assert index * model.PERIOD_NS < held < res <= (index + 1) * model.PERIOD_NS
+        assert f"meas tran held_{index} find vd at={held:.2f}n" in deck
+        assert f"meas tran res_{index} find vd at={res:.2f}n" in deck
 
 
 def test_weight_error_sign():
@@ -278,15 +280,12 @@ def deck_measures(gain=9.0):
     levels = model.AMP_LEVELS
     cdac1 = {f"w1{side}_{bit}": 0.0296 * 2 ** bit for side in "pn" for bit in range(5)}
     cdac1.update({"vref": 0.45, "c1_top_f": 3.06e-12})
-    for index, (level, code) in enumerate(model.STAGE1_LEVELS):
-        cdac1[f"held_{index}"] = level
-        cdac1[f"res_{index}"] = level + 0.99 * model.small_signal_dac(cdac1, code)
     comparator = {"offset_v": -1e-3, "noise_v": 3e-4, "tint": 2.3e-10}
     stage2 = {f"vi_{k}": level for k, level in enumerate(levels)}
     stage2.update({f"vo_{k}": gain * level for k, level in enumerate(levels)})
     stage2.update({f"ta_{k}": 5.8e-9 for k in range(len(levels))})
     stage2.update({"w2p_sum": 0.4975, "w2n_sum": 0.4985})
-    return cdac1, comparator, comparator, stage2, {"inoise_nv": 5.44}
+    return cdac1, stage1_measures(scales=(0.99, 0.99, 0.99)), comparator, comparator, stage2, {"inoise_nv": 5.44}
 
 
 def test_parameters_from_the_deck_measures():
