@@ -268,7 +268,7 @@ def comparator_deck(header, netlist, cell, common_mode):
     internal clock high, latch nodes held at vdd, the pair's drains held a third of the way to
     the latch's turn-on. The offset is the drain-current difference at zero input over the pair's
     transconductance; the noise density is integrated over the time from ck to the latch's turn-on
-    in a second instance at zero input."""
+    in a second instance at zero input, up to the first latch node to fall."""
     return deck_head(f"{cell} offset and input noise at a frozen evaluation point", header, netlist) + f"""
 vdd vdd 0 {{vdd}}
 
@@ -296,6 +296,8 @@ hb ib 0 vsenseb 1
 * one decision from reset at zero input: ck rising to a latch node at vdd - 0.45 V
 vclkt clkt 0 pulse(0 {{vdd}} 1n 100p 100p 3n 6.25n)
 xtime vic vic clkt en toutp toutn vdd 0 {cell}
+* the latch node that falls first: with mismatch either side can take the decision
+blatch latch_low 0 v = min(v(xtime.la), v(xtime.lb))
 
 .options sparse
 .control
@@ -312,7 +314,7 @@ print density
 tran 5p 4n
 let half = v(vdd)[0] / 2
 let trip = v(vdd)[0] - 0.45
-meas tran tint trig v(xtime.ck) val=$&half rise=1 targ v(xtime.la) val=$&trip fall=1
+meas tran tint trig v(xtime.ck) val=$&half rise=1 targ v(latch_low) val=$&trip fall=1
 let noise_v = noise1.density/sqrt(2*tint)
 print tint noise_v
 .endc
@@ -351,6 +353,8 @@ def stage2_deck(header, netlist, vdd, cycle=AMP_CYCLE_NS):
                         f"targ v(xdut.go) val={vdd / 2} fall=1 td={rise:.2f}n\n")
     nodesets = [f".nodeset v(xcdac2.xb{bit}.up_n)={0 if bit else vdd} v(xcdac2.xb{bit}.down_n)={vdd}"
                 for bit in range(7)]
+    ties = [f"stie_up{bit} xcdac2.xb{bit}.up_n {'0' if bit else 'vdd'} small 0 tie\n"
+            f"stie_down{bit} xcdac2.xb{bit}.down_n vdd small 0 tie" for bit in range(7)]
     end = len(AMP_LEVELS) * cycle
     return deck_head("residue amplifier gain curve and cdac2 weights", header, netlist) + f"""
 vdd vdd 0 {{vdd}}
@@ -401,6 +405,11 @@ xcdac2 resp resn t2p t2n clk2 smp2 ptr2 ptr2 ptr2 ptr2 ptr2 ptr2 ptr2 dp2 0 q6 q
 + vrefp vcm vrefn vdd 0 cdac2
 xcmp2 t2p t2n 0 0 cmp_p cmp_n vdd 0 cmp2
 {chr(10).join(nodesets)}
+* The latches are bistable in the small-signal run and the nodesets alone left two of them
+* down and two half way in a draw at slow, so they are tied in that run.
+bsmall small 0 v = 1 - v(mode)
+.model tie sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
+{chr(10).join(ties)}
 
 .save v(topp) v(topn) v(t2p) v(t2n) v(amp) v(xdut.go)
 .control

@@ -320,3 +320,17 @@ def test_cdac1_deck_solves_each_weight_alone():
             assert deck.count(f"print w1{side}_{bit}\n") == 1
             assert f"alter @i{side}{bit}[acmag] = 1\nac lin 1 1meg 1meg" in deck
     assert "acphase" not in deck
+
+
+def test_stage2_deck_ties_every_latch_in_the_small_signal_run_only():
+    deck = model.stage2_deck("header.spice", "cells.spice", 1.8)
+    assert "bsmall small 0 v = 1 - v(mode)" in deck
+    for bit in range(7):
+        assert f"stie_up{bit} xcdac2.xb{bit}.up_n {'0' if bit else 'vdd'} small 0 tie" in deck
+        assert f"stie_down{bit} xcdac2.xb{bit}.down_n vdd small 0 tie" in deck
+
+
+def test_comparator_deck_times_the_first_latch_node_to_fall():
+    deck = model.comparator_deck("header.spice", "cells.spice", "cmp1", 0.9)
+    assert "min(v(xtime.la), v(xtime.lb))" in deck
+    assert "targ v(latch_low)" in deck

@@ -267,7 +267,8 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
 
 The real-number model wraps the real bampipe_ctrl and replaces each analog block by its equation:
 the held input with kT/C noise, cdac1 as one weight per bit and side (a fraction of the whole
-top-plate capacitance, so alpha is inside), each comparator as an offset and a Gaussian input noise
+top-plate capacitance, so alpha is inside) times a large-signal scale that depends on the input's
+magnitude (below), each comparator as an offset and a Gaussian input noise
 per decision, the amplifier as a cubic in its input, and cdac2 as bit weights with the dither in
 quarter codes. The controller's outputs drive it cycle by cycle and it hands back q1 and q2 as the
 driver latches would. The `model` bench takes every parameter from block decks of the same corner
@@ -276,14 +277,15 @@ and mismatch draw:
 | parameters | deck | method |
 |---|---|---|
 | cdac1 weights, top-plate capacitance | cdac1 with both samplers, cmp1 and the amplifier on its top plates | small-signal current into each bottom plate, drivers forced to 10101, top-plate difference over bottom-plate voltage |
+| stage-1 scale at 0, 0.4 and 0.8 V | the amplifier, cmp1 and both samplers on a lumped array (31 units to a driven bottom node, the rest to ground) | three periods of the converter's timing, each after an amplify phase: top plates released 44 ns after it (0 V, as a forced slot) or tracking the level from c15 to c3, then a bottom-plate step of the code's DAC value, read 81 ns after the amplify phase; the step over the small-signal step of the same deck |
 | amplifier curve, offset, amplify time | amplifier into cdac2 and cmp2 | five amplify cycles of 50 ns at 0, -45, -22.5, +22.5 and +45 mV, held difference 1.5 ns after smp2 opens, cubic fit |
 | cdac2 weights | the same deck | small signal from each reference with every bit up, split in the binary ratio |
 | comparator offset and noise | each comparator at a frozen evaluation point | drain-current difference over the pair's gm; .noise density over the time to the latch's turn-on |
 | amplifier noise | the amplifier's .noise deck | density over the amplify time |
 
 Left out of the model: sampler distortion and jitter, settling, reference ripple, comparator memory
-and kickback, the amplifier's memory of the previous residue, the junction nonlinearity of the
-top-plate parasitic (the cdac1 weights are small-signal at vcm), latch mismatch in the comparator
+and kickback, the amplifier's memory of the previous residue, the top plates' excursions during
+the stage-1 search (the stage-1 scale follows the held input alone), latch mismatch in the comparator
 offsets, and cdac2 unit mismatch (a stage-2 code edge moves by about 0.01 code from it). The dither
 steps are taken as exact quarter codes, which the dither_step row checks on the cell. The block
 decks drive their controls from ideal 100 ps sources, not through kit buffers, and the amplifier
@@ -381,10 +383,55 @@ levels inside the segments and fall by 51 across the 15/16 boundary.
   not rerun.
 - **Every stage-1 step of the core is about 1 % shorter than the cdac1 weights give.** The forced
   15/16 step reads 52.64 mV at the top plates against 53.35 mV, and the chain's mean step, from
-  its span, about 52.9 mV at the input. This is the model's remaining span error: its ramp still
-  reads 44 ... 979 at tt against 41 ... 983 (3, 3, 1, 1, 0, -2, -3, -4 LSB apart). The core's 8 fF
-  top-plate wire, absent from the cdac1 deck, covers only 0.26 %. Not found yet. The gain does
-  not depend on the slot kind, so the chain's W holds for its conversions.
+  its span, about 52.9 mV at the input. This was the model's remaining span error: its ramp read
+  44 ... 979 at tt against 41 ... 983 (3, 3, 1, 1, 0, -2, -3, -4 LSB apart). The cause and what
+  we tried are below.
+
+The short step comes from the amplifier's input pair. While amp is low the integration switch is
+off and the pair's tail floats. Each amplify phase pulls it down, and afterwards the pair charges
+it up towards the higher top plate less a threshold, so the pair's gate capacitance on the top
+plates depends on the time since the amplify phase and on the largest top-plate voltage since.
+At the operating point of the cdac1 deck the tail sits at 0.77 V and the pair is nearly off; 20 ns
+after an amplify phase it sits at 0.51 V (0.55 V 60 ns after) and adds about 30 fF a side. A larger input pumps it
+higher (0.65 V after tracking 0.4 V, 0.81 V after 0.8 V), so the stage-1 step grows with the
+input's magnitude. In a converter this is a gain error that W calibrates only at zero input, and
+a bow in the transfer. Attempts, all at tt on the cells of commit 9e2a8cf unless stated, against
+the chain of that commit:
+
+| attempt | why | result |
+|---|---|---|
+| bottom-plate voltages of the forced code (operating point of the cdac1 deck) | drivers short of the references | 1.35 and 0.45 V exactly; not the cause |
+| forced 15/16 step in a transient of the cdac1 deck, cal short released 1 ns before frc1, and at the same instant as in the core | large-signal weights, a short still on while the drivers move | 26.676 mV both ways, equal to the small-signal weights; not the cause |
+| the same with cmp1 and cdac1's clock toggling, and with a 0.5 ns step | the core's clocks, the chain's step | 26.676 and 26.676 mV; not the cause |
+| the same after one amplify phase of 18.75 ns | the core fires the amplifier every period | 26.285 mV, 1.5 % short; the tail at 0.51 V against 0.77 V |
+| the forced slot of the converter in the cdac1 deck: amplify, release 44 ns later, read 81 ns after, 8 fF wire, cdac2's 1.2 pF on the outputs | the core's timing and loads | 52.68 mV step against 52.64 mV in the core deck |
+| samplers tracking 0.39 and 0.78 V after the amplify phase, then the code forced | conversions start from the input, not from vcm | the step is 0.9896, 0.9944 and 0.9973 of the small-signal step at 0, 0.39 and 0.78 V (same at -0.78 V) |
+| model with one scale, the forced slot's (0.9891) | the W slot alone | ramp 38 ... 986 against 41 ... 983: 3 LSB the other way |
+| model with the scale against the held input, from the cdac1 transient at 0, 0.4 and 0.8 V (commit 4e015fa) | the input-dependent step | 41 ... 982 at tt, 45 ... 979 at slow, 37 ... 986 at fast: within 1 LSB at every corner; the cdac1 deck's transient cost 20 CPU-seconds more |
+| the same scale from a short deck of the amplifier, cmp1 and the samplers on a lumped array (this commit) | the cdac1 transient's cost | 3.3 CPU-seconds; scales 0.9884, 0.9945, 0.9975 at tt against 0.9891, 0.9956, 0.9976; ramp within 1 LSB at every corner (below) |
+
+The short deck reads the forced-slot scale 0.5 % lower than the cdac1 transient at slow (0.9874
+against 0.9922), where the real calibration short, left out of it, is slowest to open. Its ramp
+still agrees at slow. The scale also shapes the model's transfer. With it the model's SNDR at tt
+reads 55.8 dB without mismatch, against 59.5 dB with small-signal weights and 56.7 dB from the
+transistor sine run of commit 9e2a8cf, so the stretch target of 58 dB at tt (sndr_tt) is no
+longer met on the model. Holding the amplifier's tail while amp is low would remove the effect at
+its source. That is a change to the amplifier and is listed on the open items.
+
+| corner | model ramp, this commit | chain ramp, commit 9e2a8cf | model_diff |
+|---|---|---|---|
+| tt | 41 175 309 444 579 714 848 982 | 41 175 310 444 579 714 849 983 | 1 |
+| slow | 44 178 311 444 579 713 846 979 | 44 178 311 445 578 712 846 980 | 1 |
+| fast | 37 172 307 443 580 716 851 986 | 36 172 307 443 580 717 852 987 | 1 |
+
+The model's ramps above come from `extract_parameters` and `model_ramp_codes` on the header and
+netlist of the chain's CI run of commit 9e2a8cf, noise off, as the chain calls them.
+
+- **The amplifier deck's first cycle reads 2 to 3 % low.** It starts from the operating point,
+  where the tail has floated up (above). A first cycle at +22.5 mV read 198.0 mV against 204.0 mV
+  in a later cycle, and one at -45 mV 404.4 against 412.3 mV. The deck's first level is 0 mV, so
+  the bias only lands in the offset (1.8 mV at the amplifier output, 0.2 mV at its input). Dropping
+  a level to save time would put the biased cycle into the curve, so the deck keeps its five.
 - **The amplifier deck reads a gain about 3 % above the loop's.** At 50 ns a level the deck's
   precharge is 32.5 ns against 81.25 ns in the converter. With 100 ns a level it read 9.03, and
   with the controller's own cycles (amp in c9..c11, smp2 open from c11 to c3) 9.18, 9.21 with
