@@ -289,7 +289,7 @@ the stage-1 search (the stage-1 scale follows the held input alone), latch misma
 offsets, and cdac2 unit mismatch (a stage-2 code edge moves by about 0.01 code from it). The dither
 steps are taken as exact quarter codes, which the dither_step row checks on the cell. The block
 decks drive their controls from ideal 100 ps sources, not through kit buffers, and the amplifier
-deck sets its held input through an ideal switch, to keep a run near 40 CPU-seconds. Sampling and the wake-up readings use the same noise on the held input.
+deck sets its held input through an ideal switch, to keep a run short. Sampling and the wake-up readings use the same noise on the held input.
 
 - **Wake-up reading noise (review case C9), from the model's parameters.** The calibration short
   leaves sqrt(2kT/C) on the top plates, the amplifier adds its input noise over the amplify time, and
@@ -408,7 +408,7 @@ the chain of that commit:
 | samplers tracking 0.39 and 0.78 V after the amplify phase, then the code forced | conversions start from the input, not from vcm | the step is 0.9896, 0.9944 and 0.9973 of the small-signal step at 0, 0.39 and 0.78 V (same at -0.78 V) |
 | model with one scale, the forced slot's (0.9891) | the W slot alone | ramp 38 ... 986 against 41 ... 983: 3 LSB the other way |
 | model with the scale against the held input, from the cdac1 transient at 0, 0.4 and 0.8 V (commit 4e015fa) | the input-dependent step | 41 ... 982 at tt, 45 ... 979 at slow, 37 ... 986 at fast: within 1 LSB at every corner; the cdac1 deck's transient cost 20 CPU-seconds more |
-| the same scale from a short deck of the amplifier, cmp1 and the samplers on a lumped array (this commit) | the cdac1 transient's cost | 3.3 CPU-seconds; scales 0.9884, 0.9945, 0.9975 at tt against 0.9891, 0.9956, 0.9976; ramp within 1 LSB at every corner (below) |
+| the same scale from a short deck of the amplifier, cmp1 and the samplers on a lumped array (commit d8869e0) | the cdac1 transient's cost | 3.3 CPU-seconds; scales 0.9884, 0.9945, 0.9975 at tt against 0.9891, 0.9956, 0.9976; ramp within 1 LSB at every corner (below) |
 
 The short deck reads the forced-slot scale 0.5 % lower than the cdac1 transient at slow (0.9874
 against 0.9922), where the real calibration short, left out of it, is slowest to open. Its ramp
@@ -418,7 +418,7 @@ transistor sine run of commit 9e2a8cf, so the stretch target of 58 dB at tt (snd
 longer met on the model. Holding the amplifier's tail while amp is low would remove the effect at
 its source. That is a change to the amplifier and is listed on the open items.
 
-| corner | model ramp, this commit | chain ramp, commit 9e2a8cf | model_diff |
+| corner | model ramp, commit d8869e0 | chain ramp, commit 9e2a8cf | model_diff |
 |---|---|---|---|
 | tt | 41 175 309 444 579 714 848 982 | 41 175 310 444 579 714 849 983 | 1 |
 | slow | 44 178 311 444 579 713 846 979 | 44 178 311 445 578 712 846 980 | 1 |
@@ -427,6 +427,41 @@ its source. That is a change to the amplifier and is listed on the open items.
 The model's ramps above come from `extract_parameters` and `model_ramp_codes` on the header and
 netlist of the chain's CI run of commit 9e2a8cf, noise off, as the chain calls them.
 
+With the stage-1 scale, the tied cdac2 latches and the comparators' integration time to the first
+latch node to fall (this commit), the draws read as below (`signoff sim signoff/bampipe.toml model
+--corner X --samples 20`, one corner at a time, cdac1 schematic, amplifier and cmp2 extracted).
+The first column is the run without mismatch.
+
+| corner | sndr_db | sndr_db, 20 draws | dnl_lsb, 20 draws | weight_error_codes, 20 draws | outside +-0.25 |
+|---|---|---|---|---|---|
+| tt | 55.83 | 54.97 to 56.37 | -0.50 to +0.63 | -0.26 to +0.28 | 2 |
+| slow | 55.72 | 54.56 to 56.42 | -0.62 to +0.75 | -0.28 to +0.33 | 2 |
+| fast | 55.99 | 55.28 to 56.40 | -0.50 to +0.63 | -0.29 to +0.19 | 1 |
+
+- **dnl holds in all 60 draws.** Since the cdac1 deck solves one bit a run the stage-1 boundaries
+  no longer jump, and the rounding of two or three stage-2 codes an output code sets the floor.
+  The widest draw reads 0.75 LSB at slow.
+- **The weight error is still quantisation and reading noise.** Nothing was changed for it this
+  round. Five draws in 60 land outside +-0.25 code, as review case C15 expects from four dither
+  states and 0.08 to 0.13 code rms a reading. More readings or dither states are a change to the
+  control logic.
+- **SNDR over the draws dips below 55 dB.** The sndr row is judged on the run without mismatch
+  (55.8, 55.7 and 56.0 dB). The draws reach 54.6 dB at slow, because the stage-1 scale's bow
+  adds to each draw's offsets.
+- **Two draws at slow failed in the block decks, before this commit.** In one the amplifier deck's
+  small-signal run found two of cdac2's bistable latches down and two half way, despite their
+  nodesets (gmin stepping at -40 C), and read a negative weight sum. The latches are now tied in
+  that run by switches that open for the transient. In the other, cmp2's zero-input instance
+  decided towards lb, so la never reached the trip point and the integration time was not
+  measured. The time now runs to the first latch node to fall. That changes the noise of a
+  mismatch draw by up to 10 % (0.59 against 0.49 ns in a draw at slow) and leaves the run without
+  mismatch as it was.
+- **CPU of a run.** One run alone at tt takes 53 CPU-seconds on the shared machine: the amplifier
+  deck 24.7, cdac1 6.6, the stage-1 deck 3.3, cmp1 1.8, cmp2 2.0, the amplifier's noise 0.8 and
+  Icarus 11.4 (each timed alone, development run of this change). Under signoff's draws a run
+  took 75 CPU-seconds at tt, 67 at slow and 65 at fast, counting signoff's own work. The amplifier
+  deck spends 10.9 s parsing and expanding and 15.3 s in its transient. We did not shorten it, for
+  the reason below, so a run stays above the 40 CPU-seconds aimed at.
 - **The amplifier deck's first cycle reads 2 to 3 % low.** It starts from the operating point,
   where the tail has floated up (above). A first cycle at +22.5 mV read 198.0 mV against 204.0 mV
   in a later cycle, and one at -45 mV 404.4 against 412.3 mV. The deck's first level is 0 mV, so
