@@ -428,7 +428,7 @@ The model's ramps above come from `extract_parameters` and `model_ramp_codes` on
 netlist of the chain's CI run of commit 9e2a8cf, noise off, as the chain calls them.
 
 With the stage-1 scale, the tied cdac2 latches and the comparators' integration time to the first
-latch node to fall (this commit), the draws read as below (`signoff sim signoff/bampipe.toml model
+latch node to fall (commit 99efd28), the draws read as below (`signoff sim signoff/bampipe.toml model
 --corner X --samples 20`, one corner at a time, cdac1 schematic, amplifier and cmp2 extracted).
 The first column is the run without mismatch.
 
@@ -448,7 +448,7 @@ The first column is the run without mismatch.
 - **SNDR over the draws dips below 55 dB.** The sndr row is judged on the run without mismatch
   (55.8, 55.7 and 56.0 dB). The draws reach 54.6 dB at slow, because the stage-1 scale's bow
   adds to each draw's offsets.
-- **Two draws at slow failed in the block decks, before this commit.** In one the amplifier deck's
+- **Two draws at slow failed in the block decks before commit 99efd28.** In one the amplifier deck's
   small-signal run found two of cdac2's bistable latches down and two half way, despite their
   nodesets (gmin stepping at -40 C), and read a negative weight sum. The latches are now tied in
   that run by switches that open for the transient. In the other, cmp2's zero-input instance
