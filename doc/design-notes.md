@@ -391,24 +391,24 @@ The short step comes from the amplifier's input pair. While amp is low the integ
 off and the pair's tail floats. Each amplify phase pulls it down, and afterwards the pair charges
 it up towards the higher top plate less a threshold, so the pair's gate capacitance on the top
 plates depends on the time since the amplify phase and on the largest top-plate voltage since.
-At the operating point of the cdac1 deck the tail sits at 0.77 V and the pair is nearly off; 20 ns
-after an amplify phase it sits at 0.51 V (0.55 V 60 ns after) and adds about 30 fF a side. A larger input pumps it
-higher (0.65 V after tracking 0.4 V, 0.81 V after 0.8 V), so the stage-1 step grows with the
+At the operating point of the cdac1 deck the tail sits at 0.77 V and the pair is nearly off. After
+an amplify phase it sits at 0.51 V (20 ns after) to 0.55 V (60 ns after) and the pair adds about
+30 fF a side. A larger input pumps it higher (0.65 V after tracking 0.4 V, 0.81 V after 0.8 V), so the stage-1 step grows with the
 input's magnitude. In a converter this is a gain error that W calibrates only at zero input, and
-a bow in the transfer. Attempts, all at tt on the cells of commit 9e2a8cf unless stated, against
-the chain of that commit:
+a bow in the transfer. Attempts, in development decks that are not committed, all at tt on the cells
+of commit 9e2a8cf unless stated, against the chain of that commit:
 
 | attempt | why | result |
 |---|---|---|
-| bottom-plate voltages of the forced code (operating point of the cdac1 deck) | drivers short of the references | 1.35 and 0.45 V exactly; not the cause |
-| forced 15/16 step in a transient of the cdac1 deck, cal short released 1 ns before frc1, and at the same instant as in the core | large-signal weights, a short still on while the drivers move | 26.676 mV both ways, equal to the small-signal weights; not the cause |
-| the same with cmp1 and cdac1's clock toggling, and with a 0.5 ns step | the core's clocks, the chain's step | 26.676 and 26.676 mV; not the cause |
-| the same after one amplify phase of 18.75 ns | the core fires the amplifier every period | 26.285 mV, 1.5 % short; the tail at 0.51 V against 0.77 V |
+| bottom-plate voltages of the forced code (operating point of the cdac1 deck) | drivers short of the references | 1.35 and 0.45 V exactly, not the cause |
+| forced 15/16 step in a transient of the cdac1 deck, cal short released 1 ns before frc1, and at the same instant as in the core | large-signal weights, a short still on while the drivers move | 26.676 mV both ways, equal to the small-signal weights, not the cause |
+| the same with cmp1 and cdac1's clock toggling, and with a 0.5 ns step | the core's clocks, the chain's step | 26.676 and 26.676 mV, not the cause |
+| the same after one amplify phase of 18.75 ns | the core fires the amplifier every period | 26.285 mV, 1.5 % short, with the tail at 0.51 V against 0.77 V |
 | the forced slot of the converter in the cdac1 deck: amplify, release 44 ns later, read 81 ns after, 8 fF wire, cdac2's 1.2 pF on the outputs | the core's timing and loads | 52.68 mV step against 52.64 mV in the core deck |
 | samplers tracking 0.39 and 0.78 V after the amplify phase, then the code forced | conversions start from the input, not from vcm | the step is 0.9896, 0.9944 and 0.9973 of the small-signal step at 0, 0.39 and 0.78 V (same at -0.78 V) |
 | model with one scale, the forced slot's (0.9891) | the W slot alone | ramp 38 ... 986 against 41 ... 983: 3 LSB the other way |
-| model with the scale against the held input, from the cdac1 transient at 0, 0.4 and 0.8 V (commit 4e015fa) | the input-dependent step | 41 ... 982 at tt, 45 ... 979 at slow, 37 ... 986 at fast: within 1 LSB at every corner; the cdac1 deck's transient cost 20 CPU-seconds more |
-| the same scale from a short deck of the amplifier, cmp1 and the samplers on a lumped array (commit d8869e0) | the cdac1 transient's cost | 3.3 CPU-seconds; scales 0.9884, 0.9945, 0.9975 at tt against 0.9891, 0.9956, 0.9976; ramp within 1 LSB at every corner (below) |
+| model with the scale against the held input, from the cdac1 transient at 0, 0.4 and 0.8 V (commit 4e015fa) | the input-dependent step | 41 ... 982 at tt, 45 ... 979 at slow, 37 ... 986 at fast: within 1 LSB at every corner, but the cdac1 deck's transient cost 20 CPU-seconds more |
+| the same scale from a short deck of the amplifier, cmp1 and the samplers on a lumped array (commit d8869e0) | the cdac1 transient's cost | 3.3 CPU-seconds, scales 0.9884, 0.9945, 0.9975 at tt against 0.9891, 0.9956, 0.9976, ramp within 1 LSB at every corner (below) |
 
 The short deck reads the forced-slot scale 0.5 % lower than the cdac1 transient at slow (0.9874
 against 0.9922), where the real calibration short, left out of it, is slowest to open. Its ramp
