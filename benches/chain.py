@@ -264,8 +264,14 @@ vrstn_src rstn_src 0 pwl(0 0 {RESET_END_NS}n 0 {RESET_END_NS + 0.1}n {vdd})
 vpd_src pd_src 0 pwl(0 0 {pd_rise:.3f}n 0 {pd_rise + 0.1:.3f}n {vdd})
 .save i(vdd) i(vrefp_src) i(vcm_src) i(vrefn_src)"""
     control = supply_measures("pd", *idle_window())
-    end = period_start(IDLE_PERIODS[1]) + 1.0
+    end = ramp_end()
     return core_deck("bampipe ramp", header, netlist, corner, stimulus, end, control, max_step_ns)
+
+
+def ramp_end():
+    """The ramp deck runs past the clk_samp edge after its idle window, so that the d_cosim record
+    that the logic's power replay needs reaches beyond the window."""
+    return period_start(IDLE_PERIODS[1]) + SAMPLE_AFTER_C0_NS + 1.0
 
 
 def idle_window():

@@ -212,3 +212,8 @@ def test_run_window_spans_ten_periods_after_release():
     start, stop = chain.run_window()
     assert stop - start == pytest.approx(10 * chain.PERIOD_NS)
     assert start > chain.WAKE_RELEASE_NS + 13 * chain.PERIOD_NS
+
+
+def test_ramp_deck_runs_past_a_clk_samp_edge_after_the_idle_window():
+    # clk_samp falls in c3 of each period, 21.875 ns after c0
+    assert chain.ramp_end() > chain.idle_window()[1] + chain.SAMPLE_AFTER_C0_NS
