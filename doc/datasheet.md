@@ -46,9 +46,10 @@ logic input with 100 ps edges through a kit buffer, and the input through 200 oh
 | stage 1 | c4 to c8 | five stage-1 decisions, one a cycle; cmp1 evaluates while clk_bit is high |
 | amplify | c9 to c11 | the residue amplifier integrates until its detector trips (at most 10 ns) |
 | stage 2 | c12 to c2 of the next period | seven stage-2 decisions, overlapping the next track |
-| output | c4 of the next period | dout is updated and dvalid is high for one cycle |
+| output | c6 of the next period | dout is updated and dvalid is high for one cycle, from the same edge |
 
-A code therefore leaves the macro about one sample period after its sampling instant. The logic's
+A code therefore leaves the macro 115.6 ns (1.16 sample periods) after its sampling instant. The
+combination of the two stages takes three clk_bit cycles, from the stage-2 read at c3 to c6. The logic's
 outputs reach the analog blocks within 3 ns of the clk_bit edge at the slow corner and act a cycle
 later, so the SAR loops are closed in the analog cells and not through the logic.
 

@@ -31,6 +31,17 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   0.5 V and the stimulus supply drew tens of mA. Every bench now uses the kit's order.
 - **A long default step ended on a 100 ps logic edge** and stopped the resamp bench with "timestep too
   small". Its decks bound the maximum step to 100 ps.
+- **The chain's model and logic shares.** The chain now runs the model's block decks of its own corner
+  beside its two long decks and prints the model's ramp codes (noise off) and model_diff_lsb. It also
+  replays each deck's record of the logic's inputs on the routed netlist in Icarus and adds OpenSTA's
+  power with the routed SPEF: the active window of the wake-up deck to power_uw and the idle window of
+  the ramp deck to pd_ua. Both parts are printed apart (power_transistors_uw, power_logic_uw,
+  pd_transistors_ua, pd_logic_ua).
+- **Three slips found while wiring them in**, each fixed with a test. A nominal run has an empty
+  SIGNOFF_SEED, which the chain read as a number and failed on after its decks had run. The ramp deck
+  ended 1 ns after its idle window, before the next clk_samp edge, so the wrapper's record stopped
+  inside the window and the replay refused it; the deck now runs to the clk_samp edge of c3. With dout
+  moved to c6 the sine halves ended 0.6 ns before their last code; they now run 1 ns past it.
 
 ## Sampler (bootsw)
 
