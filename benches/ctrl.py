@@ -40,6 +40,9 @@ def model_parameters(gain):
     lines = [f"vref {VREF}"]
     for bit in range(5):
         lines += [f"w1p_{bit} {2 ** bit / 32}", f"w1n_{bit} {2 ** bit / 32}"]
+    # an ideal stage-1 step at every held input
+    for index, held in enumerate((0.0, 0.4, 0.8)):
+        lines += [f"stage1_held_{index} {held}", f"stage1_scale_{index} 1"]
     lines += ["cmp1_offset_v 0", "cmp1_noise_v 0", "sample_noise_v 0",
               "amp_g0 0", f"amp_g1 {NOMINAL_GAIN * gain}", "amp_g2 0", "amp_g3 0", "amp_noise_v 0"]
     for bit in range(1, 7):

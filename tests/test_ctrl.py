@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -85,3 +86,14 @@ def test_check_case_weight_and_clamp():
     clamp = {"name": "clamp", "gain": 1.48, "ramp": [0.0, 0.002, 6], "clamp": 88.0}
     assert ctrl.check_case(clamp, *ramp_run([512] * 6, weight=88.0, calerr=1)) == []
     assert ctrl.check_case(clamp, *ramp_run([512] * 6, weight=44.0, calerr=1)) != []
+
+
+def test_parameters_cover_every_name_the_model_reads():
+    source = (Path(__file__).resolve().parent.parent / "model" / "bampipe_model.sv").read_text()
+    names = [line.split()[0] for line in ctrl.model_parameters(1.0).splitlines()]
+    for literal in re.findall(r'parameter_value\("(\w+)"\)', source):
+        assert literal in names
+    prefixes = re.findall(r'parameter_value\(\$sformatf\("(\w+?)%0d"', source)
+    assert prefixes
+    for prefix in prefixes:
+        assert any(name.startswith(prefix) for name in names), prefix
