@@ -97,7 +97,7 @@ part is not built yet stands in signoff/pending until that part lands.
      - CI cost: the chain took 28 to 37 minutes a corner, CI 39 minutes on 8 cores and about 200
        CPU-minutes
      - serious
-     - the chain split into a wake-up deck and a ramp deck run side by side, no figure dropped; CI on a clean clone of 9e2a8cf took 82 minutes and 506 CPU-minutes on 8 cores, still over the aim (pending row ci_cpu)
+     - the chain split into a wake-up deck and a ramp deck run side by side, no figure dropped; device bypass in the chain and sine decks; CI on a clean clone of 0a467ea, with the model's 63 runs and the routed flow added, took 100 minutes and 504 CPU-minutes on 8 cores, still over the aim (pending row ci_cpu)
      - .ci/run prints wall and CPU time
    * - C2
      - Frame at fast 1.57 of 2 LSB, the first ramp code 1.6 LSB above the line of the others

@@ -26,27 +26,40 @@ bampipe_ctrl (SystemVerilog): pointers, enables, amp, smp2, dither, wake-up weig
 
 The residue amplifier (resamp, with its detector and bias) and the stage-2 comparator (cmp2) are drawn
 in Magic and simulated as their extracted netlists wherever they appear; every other block is its
-schematic with estimated wire loads. Every figure below comes from one `.ci/run` on a clean clone of
-commit 9e2a8cf (`signoff run` of the three configurations), unless marked otherwise. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and
+schematic with estimated wire loads. The control logic is routed by the kit's stock ORFS. Every figure
+below comes from one `.ci/run` on a clean clone of commit 0a467ea (`signoff run` of the three
+configurations), unless marked otherwise. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and
 fast (ff, 1.98 V, 105 C).
 
 | row | limit | tt | slow | fast | netlists | bench |
 |---|---|---|---|---|---|---|
 | wake-up, conversions to the first valid code | <= 16 | 13 | 13 | 13 | drawn cells extracted | chain |
-| frame, 8-point ramp from the end-point line | <= 2 LSB | 0.71 | 0.86 | 1.71 | drawn cells extracted | chain |
-| function, ramp span against ideal | 80 to 120 % | 94.35 | 93.75 | 95.25 | drawn cells extracted | chain |
-| function at typical, SNDR of a -1 dBFS 4.6875 MHz sine, 32 samples, noise-free | >= 55 dB | 56.67 | | | drawn cells extracted | sine |
+| frame, 8-point ramp from the end-point line | <= 2 LSB | 0.71 | 0.86 | 1.43 | drawn cells extracted | chain |
+| function, ramp span against ideal | 80 to 120 % | 94.35 | 93.75 | 95.15 | drawn cells extracted | chain |
+| function at typical, SNDR of a -1 dBFS 4.6875 MHz sine, 32 samples, noise-free | >= 55 dB | 58.14 | | | drawn cells extracted | sine |
 | residue gain, deviation from typical | +-25 % | -0.00 | +4.74 | -1.50 | extracted amplifier | resamp |
 | residue nonlinearity, % of stage-2 full scale | <= 1 % | 0.43 | 0.63 | 0.16 | extracted amplifier | resamp |
 | stage-1 comparator offset, mean +-3 sigma of 30 samples | +-8 mV | -6.90 to 7.66 | | | schematic | cmpofs |
-| power at 10 MS/s, transistors only | <= 1000 uW | 321 | (256) | (447) | drawn cells extracted | chain |
-| power-down current, clocks running, transistors only | <= 5 uA | 0.47 | (0.60) | 11.68 (stretch <= 40) | drawn cells extracted | chain |
-| SNDR and DNL on the model, model agreement | | open | open | open | | model (not built) |
+| SNDR on the model, -1 dBFS near Nyquist, 4096 samples, noise an estimate | >= 55 dB | 55.83 | 55.72 | 55.99 | model from block decks | model |
+| SNDR on the model at typical (stretch) | >= 58 dB | 55.83 | | | model from block decks | model |
+| DNL on the model after wake-up, 20 mismatch draws a corner | +-0.8 LSB | -0.50 to 0.63 | -0.62 to 0.75 | -0.50 to 0.63 | model from block decks | model |
+| power at 10 MS/s, transistors and routed logic | <= 1000 uW | 731 | (570) | (967) | drawn cells extracted, routed logic | chain |
+| power-down current, clocks running, transistors and routed logic | <= 5 uA | 1.29 | (1.30) | 20.6 (stretch <= 40) | drawn cells extracted, routed logic | chain |
+| model against the transistor ramp, largest difference | <= 1 LSB | 1 | 1 | 1 | model, drawn cells extracted | chain |
+| control bench, failed checks | 0 | 0 | | | RTL around the model | ctrl |
+| unknown outputs after reset | 0 | 0 | | | RTL | ctrl |
+| routed logic, worst setup slack at slow and fast, 5 % derate | >= 0 ns | 0.115 | | | routed logic | flow |
+| routed logic, worst hold slack at slow and fast, 5 % derate | >= 0 ns | 0.140 | | | routed logic | flow |
+| routed logic, routing DRC, antenna and unrouted nets | 0 | 0 | | | routed logic | flow |
 
-Figures in parentheses are printed but not judged at that corner. The chain's slow run delays every
-logic output by 2.7 ns plus a kit buffer, the logic's clock-to-output budget. The wake-up weight W read
-66.75 stage-2 codes at tt, 62.5 at slow and 69.75 at fast, with calerr low, and no logic bit was unknown in
-either power-down window at any corner.
+Figures in parentheses are printed but not judged at that corner. The chain's power splits into
+321 uW of transistors and 410 uW of routed logic at tt, and its power-down current into 0.51 and
+0.78 uA. In that run the ctrl bench stopped before its checks, because the ideal converter that it
+gives the model lacked the model's new stage-1 scale; the two ctrl figures above come from `signoff
+sim signoff/bampipe.toml ctrl --corner tt` on commit e91cd11, which adds it. The chain's slow run
+delays every logic output by 2.7 ns plus a kit buffer, the logic's clock-to-output budget. The wake-up
+weight W read 66.75 stage-2 codes at tt, 62.5 at slow and 69.5 at fast, with calerr low, and no logic
+bit was unknown in either power-down window at any corner.
 
 Rows of the project's own, from the block budgets and the design reviews:
 
@@ -61,10 +74,13 @@ Rows of the project's own, from the block budgets and the design reviews:
 | cmp1 decision time, 1 mV | <= 2 ns | 0.84 | 1.26 | 0.65 | schematic | cmp1 |
 | cmp2 decision time, 1 mV, worse of 1.1 and 1.6 V common mode | <= 2 ns | 1.38 | 1.89 | 1.13 | extracted | cmp2 |
 | amplify time | <= 10 ns | 6.50 | 8.01 | 5.95 | extracted | resamp |
-| dither state 3 in stage-2 codes | 0.7 to 0.8 | 0.755 | 0.765 | 0.751 | schematic, extracted cmp2 | cdac2 |
+| dither state 3 in stage-2 codes | 0.7 to 0.8 | 0.755 | 0.766 | 0.751 | schematic, extracted cmp2 | cdac2 |
 | residue amplifier offset, mean +-3 sigma of 30 samples | +-5 mV | -3.34 to 4.21 | | | extracted | resampofs |
 | cmp2 offset at the stage-1 input, mean +-3 sigma of 30 samples (open) | +-1 mV | -1.11 to 1.28 | | | extracted | cmp2ofs |
-| stage-2 range margin at 25 % more gain | >= 0 mV | 1.81 | 4.43 | 0.16 | drawn cells extracted | chain |
+| stage-2 range margin at 25 % more gain | >= 0 mV | 1.81 | 4.43 | 0.29 | drawn cells extracted | chain |
+| wake-up weight error under reading noise, 20 draws a corner (open) | +-0.25 codes | -0.26 to 0.28 | -0.28 to 0.33 | -0.29 to 0.19 | model from block decks | model |
+| routed logic power in conversion, committed trace | <= 500 uW | 411 | | | routed logic | logic |
+| routed logic in power-down, clocks running, committed trace | <= 1 uA | 0.785 | | | routed logic | logic |
 
 The remaining rows of the project's own (dither_still, stage2_readback) hold at every corner. The
 drawn cells pass their own configurations: signoff/resamp.toml (8238 um2, amplify time and gain of
@@ -78,32 +94,13 @@ Magic and an LVS match; the planted layout fault in cmp2 is caught by LVS.
 | resamp | amplifier output against its cdac2 top plate at the trip | 0.19 V | 0.44 V | 0.07 V | resamp |
 | cdac2 | stage-2 code q | 7.09 mV | 7.31 mV | 6.78 mV | cdac2 |
 
-### Control logic
-
-The control logic is routed by the kit's stock ORFS (`make flow`, 8 to 10 minutes on two threads).
-Its rows come from `signoff sim` of the benches flow, logic and ctrl on the routed build of the
-commit that adds them. The flow bench times the routed netlist with its SPEF in OpenSTA, one corner a
-session, with a 5 % derate. The logic bench simulates the routed netlist in Icarus on
-tests/cases/logic_trace.log, the chain's stimulus run on the RTL with an ideal converter in place of
-the transistors (`make logic-trace`), and reads its power from OpenSTA with the routed SPEF at typical.
-The ctrl bench runs the RTL around the real-number model with its noise off.
-
-| row | limit | figure | bench |
-|---|---|---|---|
-| worst setup slack, ss_n40C_1v60 and ff_100C_1v95 | >= 0 ns | 0.115 (slow), 2.151 (fast) | flow |
-| worst hold slack, both corners | >= 0 ns | 0.550 (slow), 0.140 (fast) | flow |
-| routing DRC, antenna and unrouted nets | 0 | 0 | flow |
-| logic power in conversion at 10 MS/s | <= 500 uW | 411 | logic |
-| logic power in power-down, clocks running | <= 1 uA | 0.785 | logic |
-| failed checks of the control bench, 9 cases | 0 | 0 | ctrl |
-| unknown output bits after reset | 0 | 0 | ctrl |
-
-The only cell on the free-running clk_bit is the clock stop's A pin (a kit and2_4). dout and dvalid
-change at the c6 edge of the period after the sample. The chain figures above were taken before this
-logic (dout then changed at c4) and count the transistors only; benches/logic_power.py gives the
-routed logic's share for the chain to add.
-
-Rows not met yet, and parts not built yet, are listed in signoff/pending.
+The model runs the real control logic. Its parameters come from short block decks at the same corner
+and mismatch seed (schematic cells, the amplifier and cmp2 extracted), and its noise is an estimate
+from .noise at frozen bias points, applied as seeded random numbers. The routed logic's share of
+power comes from the routed netlist simulated in Icarus on each chain deck's record of the logic's
+inputs, read by OpenSTA with the routed SPEF. The only cell on the free-running clk_bit is the clock
+stop's A pin (a kit and2_4). The datasheet (doc/datasheet.md) gives every row and budget figure with
+its source. Rows not met yet are listed in signoff/pending.
 
 ## Layout
 
@@ -145,9 +142,10 @@ hand; `make` writes their GDS, which is never committed.
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog 13, Verilator, Yosys with read_slang, Magic, netgen, KLayout,
-GNU make, Python 3 with numpy and pytest (installed by make when missing), the SKY130 kit under PDK_ROOT
-and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on
+The project needs ngspice 45, Icarus Verilog 13, Verilator, Yosys with read_slang, OpenROAD and OpenSTA
+with the stock ORFS flow under FLOW_HOME, Magic, netgen, KLayout, GNU make, Python 3 with numpy and
+pytest (installed by make when missing; matplotlib too for `make datasheet`), the SKY130 kit under
+PDK_ROOT and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on
 the pending list.
 
 ```
@@ -158,9 +156,10 @@ make test     # builds everything, routes the logic, runs the measurement tests,
 
 `make` alone lints and synthesises the control logic, builds its d_cosim model and writes the GDS of the
 drawn cells from their Magic scripts. `make sine` runs the coherent sine at typical. CI runs `.ci/run`,
-which calls `make test` and prints its wall and CPU time: on a clean clone of commit 9e2a8cf, 4931 s
-(82 minutes) of wall time and 506 CPU-minutes on 8 cores, over the 30 minutes and 150 CPU-minutes aimed
-at (pending row ci_cpu). Check out under a path in lowercase: ngspice lowercases the path of the
+which calls `make test` and prints its wall and CPU time: on a clean clone of commit 0a467ea, 5980 s
+(100 minutes) of wall time and 504 CPU-minutes on 8 cores, over the 30 minutes and 200 CPU-minutes
+aimed at (pending row ci_cpu). That run failed on the ctrl bench, which commit e91cd11 mends; the
+full run of e91cd11 has not finished yet. Check out under a path in lowercase: ngspice lowercases the path of the
 logic's d_cosim model, and the chain stops when it has capitals.
 
 Runs outside CI, whose results are recorded in the design notes:

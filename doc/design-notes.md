@@ -234,6 +234,12 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   configurations run side by side. The first complete `.ci/run` of this state on a clean clone
   (commit 9e2a8cf) took 4931 s of wall time and 506 CPU-minutes on 8 cores: the sine halves started
   18 minutes in and ended last, alone on two cores for their final 25 minutes. Still open (ci_cpu).
+  With the model's 63 runs, the routed flow before the sign-off runs (341 s) and again for the
+  clock-stop fault, the run of commit 0a467ea took 5980 s and 504 CPU-minutes: signoff started the
+  sine halves 47 minutes in, after the model's draws, and they ran for about 15 minutes alone on two
+  cores; the clock-stop fault's flow then took 25 minutes beside another run. With device bypass in
+  the chain and sine decks the CPU time stayed at the level of the run before, although the model's
+  runs and the flows were added. Still open (ci_cpu).
 - **Frame at fast, first code high (review case C2).** The chain now prints the stage-1 and stage-2
   codes behind each ramp code. With the ramp deck (first level held from reset) and the 6.6 um array,
   the first code is in line with the others at every corner, so the 1.6 LSB offset of the first-cut
