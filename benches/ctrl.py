@@ -8,6 +8,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+sys.path.insert(0, str(ROOT / "benches"))
+from chain import FIRST_C0_NS, PERIOD_NS  # noqa: E402
 RTL = [ROOT / "rtl/bampipe_ctrl.sv", ROOT / "rtl/bampipe_adder.sv", ROOT / "rtl/bampipe_clock_gate.sv"]
 MODEL = ROOT / "model/bampipe_model.sv"
 CASES = ROOT / "tests/cases/ctrl_cases.toml"
@@ -21,8 +24,6 @@ NOMINAL_GAIN = 8.0
 WEIGHT = 64.0
 
 # TIMING
-FIRST_C0_NS = 101.05
-PERIOD_NS = 100.0
 CODE_AFTER_SAMPLE_NS = PERIOD_NS + 6 * 6.25 - 3 * 6.25   # c3 falling edge to the next c6 falling edge
 RELEASE_NS = 250.0
 SETTLE_PERIODS = 13                                         # wake-up before the first stimulus level
