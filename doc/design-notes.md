@@ -42,6 +42,12 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   ended 1 ns after its idle window, before the next clk_samp edge, so the wrapper's record stopped
   inside the window and the replay refused it; the deck now runs to the clk_samp edge of c3. With dout
   moved to c6 the sine halves ended 0.6 ns before their last code; they now run 1 ns past it.
+- **The ctrl bench stopped in the CI run of 0a467ea.** The model had gained a stage-1 scale (its
+  parameters stage1_held_k and stage1_scale_k), and the ctrl bench's ideal converter did not carry
+  them, so the model stopped at time zero and ctrl_bench, ctrl_reset and the clamp-swap fault had
+  nothing to judge. The ideal converter now has a scale of 1 at every held input, and a test checks
+  that its parameter file holds every name the model reads (commit e91cd11; `signoff sim` of the
+  ctrl bench at tt: 0 failed checks in 9 cases, 0 unknown outputs).
 
 ## Sampler (bootsw)
 
