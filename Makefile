@@ -6,7 +6,6 @@ RTL := rtl/bampipe_ctrl.sv rtl/bampipe_adder.sv rtl/bampipe_clock_gate.sv
 COSIM := $(BUILD)/cosim/bampipe_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-
 .PHONY: all deps lint synth-check cosim flow logic-trace layout layout-png chain sine step-check crossed noise datasheet pytest test clean
 
 all: deps lint synth-check cosim layout
@@ -30,7 +29,7 @@ $(COSIM): rtl/bampipe_ctrl_cosim.sv $(RTL) | $(BUILD)/cosim
 $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/layout:
 	mkdir -p $@
 
-# the control logic routed by the kit's stock ORFS on two threads, afresh each time
+# the control logic routed by the kit's stock ORFS on every core (FLOW_CORES to set fewer), afresh each time
 FLOW_DONE := $(BUILD)/flow/results/sky130hd/bampipe_ctrl/base/6_final.odb
 
 flow: $(FLOW_DONE)
