@@ -4,11 +4,14 @@ SHELL := /bin/bash
 BUILD := build
 RTL := rtl/bampipe_ctrl.sv rtl/bampipe_adder.sv rtl/bampipe_clock_gate.sv
 COSIM := $(BUILD)/cosim/bampipe_ctrl_cosim.vvp
+MODEL_SOURCES := model/tb_model.sv model/bampipe_model.sv $(RTL)
+MODEL := $(BUILD)/model/bampipe_model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES := $(shell nproc)
 
-.PHONY: all deps lint synth-check cosim flow logic-trace layout layout-png chain sine step-check crossed noise datasheet pytest test clean
+.PHONY: all deps lint synth-check cosim model flow logic-trace layout layout-png chain sine step-check crossed noise datasheet pytest test clean
 
-all: deps lint synth-check cosim layout
+all: deps lint synth-check cosim model layout
 
 # Python packages the benches and tests import
 deps:
@@ -26,10 +29,22 @@ cosim: $(COSIM)
 $(COSIM): rtl/bampipe_ctrl_cosim.sv $(RTL) | $(BUILD)/cosim
 	iverilog -g2012 -Wall -o $@ rtl/bampipe_ctrl_cosim.sv $(RTL)
 
-$(BUILD)/cosim $(BUILD)/rtl $(BUILD)/layout:
+# the real-number model that benches/model.py runs
+model: $(MODEL)
+
+# -fno-localize: Verilator 5.046 turns the model's seed into a local of each function that calls
+# $dist_normal, so every draw starts again from seed 0. The touch is needed because Verilator skips
+# a build whose sources are unchanged in content and leaves the executable's old date.
+$(MODEL): $(MODEL_SOURCES) | $(BUILD)/model
+	verilator --binary --timing -j $(CORES) -fno-localize --top-module tb_model -Mdir $(BUILD)/model/obj \
+	  -o $(abspath $(MODEL)) $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 \
+	  || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
+	touch $@
+
+$(BUILD)/cosim $(BUILD)/rtl $(BUILD)/layout $(BUILD)/model:
 	mkdir -p $@
 
-# the control logic routed by the kit's stock ORFS on every core (FLOW_CORES to set fewer), afresh each time
+# the control logic routed by the kit's stock ORFS on two threads at most (FLOW_CORES to set others), afresh each time
 FLOW_DONE := $(BUILD)/flow/results/sky130hd/bampipe_ctrl/base/6_final.odb
 
 flow: $(FLOW_DONE)
@@ -65,14 +80,13 @@ layout-png: layout
 # the main job: the whole converter at typical, its codes and figures
 chain: all flow
 	signoff sim signoff/bampipe.toml chain --corner tt
-	grep -h "^CODE\|^WEIGHT" $(BUILD)/signoff/bampipe.sim.chain/spec/chain/tt/wake.log \
-	  $(BUILD)/signoff/bampipe.sim.chain/spec/chain/tt/ramp.log
+	grep -h "^CODE\|^WEIGHT" $(BUILD)/signoff/bampipe.sim.chain/spec/chain/tt/chain.log
 
 sine: all
 	signoff sim signoff/bampipe.toml sine --corner tt
 
 # OUTSIDE CI
-# the ramp deck at 0.1 ns maximum step against the usual 0.5 ns, at typical; this mode prints
+# the chain deck at 0.1 ns maximum step against the usual 0.5 ns, at typical; this mode prints
 # none of the chain's rows, so only the step figure decides
 step-check: all
 	-CHAIN_MAX_STEP_NS=0.1 signoff sim signoff/sweeps/step.toml chain --corner tt
@@ -104,16 +118,11 @@ datasheet:
 pytest:
 	python3 -m pytest -q tests
 
-# the configurations run side by side, each into its own log, printed in turn
+# the configurations one after another, each on every core; the benches run one ngspice each
 test: all flow pytest
 	@status=0; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  { signoff run $$config > $(BUILD)/$$name.signoff.log 2>&1; echo $$? > $(BUILD)/$$name.status; } & \
-	done; wait; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; cat $(BUILD)/$$name.signoff.log; \
-	  [ "$$(cat $(BUILD)/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	  echo "== signoff run $$config"; \
+	  signoff run -j $(CORES) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

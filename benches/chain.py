@@ -5,7 +5,6 @@ import re
 import statistics
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -23,21 +22,20 @@ RESET_END_NS = 40.0
 LSB_VOLTS = 1.6 / 1024
 MAX_STEP_NS = 0.5
 
-# WAKE-UP DECK
-# held in power-down from reset, released, then a DC input until the code has settled
+# THE DECK
+# held in power-down from reset, released, a DC input until the code has settled, eight ramp
+# points, then power-down with clocks running
 WAKE_RELEASE_NS = 250.0
 DC_VOLTS = 0.2137
 SETTLED_AFTER_RELEASE = 20
 POWER_AFTER_RELEASE = (14, 24)   # normal conversions for the power figure, in periods after release
-
-# RAMP DECK
-# wakes up from reset, eight ramp points, then power-down with clocks running
+LAST_DC_PERIOD = 25              # release period 2, then SETTLED_AFTER_RELEASE and four codes
 RAMP_VOLTS = 0.78
 RAMP_POINTS = 8
-RAMP_FIRST_PERIOD = 14
+RAMP_FIRST_PERIOD = LAST_DC_PERIOD + 1
 # pd seen two clk_samp edges later parks the slot after the last ramp sample
 PD_RISE_PERIOD = RAMP_FIRST_PERIOD + RAMP_POINTS - 2
-IDLE_PERIODS = (24, 28)          # clk_bit stopped from period 23
+IDLE_PERIODS = (PD_RISE_PERIOD + 4, PD_RISE_PERIOD + 8)   # clk_bit stopped from PD_RISE_PERIOD + 3
 IDEAL_RAMP_SPAN = 2 * RAMP_VOLTS / LSB_VOLTS
 
 # STAGE-2 RANGE
@@ -73,10 +71,11 @@ def ramp_level(index):
     return -RAMP_VOLTS + 2 * RAMP_VOLTS * index / (RAMP_POINTS - 1)
 
 
-def ramp_steps():
-    """(time, differential volts) corners of the ramp deck's piecewise-linear input."""
-    points = [(0.0, ramp_level(0))]
-    for index in range(1, RAMP_POINTS):
+def input_steps():
+    """(time, differential volts) corners of the deck's piecewise-linear input: the DC level
+    through the wake-up, then one ramp level a period."""
+    points = [(0.0, DC_VOLTS)]
+    for index in range(RAMP_POINTS):
         start = period_start(RAMP_FIRST_PERIOD + index - 1) + INPUT_STEP_AFTER_C0_NS
         points.append((start, points[-1][1]))
         points.append((start + 1.0, ramp_level(index)))
@@ -232,44 +231,31 @@ def run_window():
     return (period_start(first + POWER_AFTER_RELEASE[0]), period_start(first + POWER_AFTER_RELEASE[1]))
 
 
-def logic_share(wake_text, ramp_text, workdir, corner):
-    """Power of the routed logic in uW over the active window of the wake-up deck and the idle
-    window of the ramp deck, replayed from each deck's record of the logic's inputs."""
+def logic_share(text, workdir, corner):
+    """Power of the routed logic in uW over the active and the idle window, replayed from the
+    deck's record of the logic's inputs."""
     try:
-        run = logic_power.logic_power(wake_text, {"run": run_window()}, workdir / "logic_run", corner)
-        idle = logic_power.logic_power(ramp_text, {"pd": idle_window()}, workdir / "logic_pd", corner)
+        powers = logic_power.logic_power(text, {"run": run_window(), "pd": idle_window()},
+                                         workdir / "logic", corner)
     except logic_power.PowerError as error:
         raise BenchError(f"logic: {error}") from None
-    return run["run"], idle["pd"]
+    return powers["run"], powers["pd"]
 
 
-def wake_deck(header, netlist, vdd, corner):
-    """Power-down from reset, release, DC input until the code has settled; active power."""
-    first = release_period(WAKE_RELEASE_NS)
-    last_dc = first + SETTLED_AFTER_RELEASE + 3
-    stimulus = f"""{input_sources([(0.0, DC_VOLTS)])}
-vrstn_src rstn_src 0 pwl(0 0 {RESET_END_NS}n 0 {RESET_END_NS + 0.1}n {vdd})
-vpd_src pd_src 0 pwl(0 {vdd} {WAKE_RELEASE_NS}n {vdd} {WAKE_RELEASE_NS + 0.1}n 0)
-.save i(vdd) i(vrefp_src) i(vcm_src) i(vrefn_src)"""
-    control = supply_measures("run", *run_window())
-    end = period_start(last_dc + 1) + CODE_AFTER_C0_NS + 1.0
-    return core_deck("bampipe wake-up", header, netlist, corner, stimulus, end, control)
-
-
-def ramp_deck(header, netlist, vdd, corner, max_step_ns=MAX_STEP_NS):
-    """Wake-up from reset, eight ramp conversions, then power-down with clocks running."""
+def chain_deck(header, netlist, vdd, corner, max_step_ns=MAX_STEP_NS):
+    """Power-down from reset, release, DC input until the code has settled, the ramp, then
+    power-down with clocks running."""
     pd_rise = period_start(PD_RISE_PERIOD) + INPUT_STEP_AFTER_C0_NS
-    stimulus = f"""{input_sources(ramp_steps())}
+    stimulus = f"""{input_sources(input_steps())}
 vrstn_src rstn_src 0 pwl(0 0 {RESET_END_NS}n 0 {RESET_END_NS + 0.1}n {vdd})
-vpd_src pd_src 0 pwl(0 0 {pd_rise:.3f}n 0 {pd_rise + 0.1:.3f}n {vdd})
+vpd_src pd_src 0 pwl(0 {vdd} {WAKE_RELEASE_NS}n {vdd} {WAKE_RELEASE_NS + 0.1}n 0 {pd_rise:.3f}n 0 {pd_rise + 0.1:.3f}n {vdd})
 .save i(vdd) i(vrefp_src) i(vcm_src) i(vrefn_src)"""
-    control = supply_measures("pd", *idle_window())
-    end = ramp_end()
-    return core_deck("bampipe ramp", header, netlist, corner, stimulus, end, control, max_step_ns)
+    control = supply_measures("run", *run_window()) + "\n" + supply_measures("pd", *idle_window())
+    return core_deck("bampipe chain", header, netlist, corner, stimulus, deck_end(), control, max_step_ns)
 
 
-def ramp_end():
-    """The ramp deck runs past the clk_samp edge after its idle window, so that the d_cosim record
+def deck_end():
+    """The deck runs past the clk_samp edge after its idle window, so that the d_cosim record
     that the logic's power replay needs reaches beyond the window."""
     return period_start(IDLE_PERIODS[1]) + SAMPLE_AFTER_C0_NS + 1.0
 
@@ -336,9 +322,9 @@ def check_cosim_path(vvp):
 
 
 def step_check(header, netlist, workdir, corner, vdd, max_step_ns):
-    """The ramp deck at the usual and at another maximum step, from the same cells."""
-    decks = [("ramp", ramp_deck(header, netlist, vdd, corner)),
-             ("ramp_step", ramp_deck(header, netlist, vdd, corner, max_step_ns))]
+    """The deck at the usual and at another maximum step, from the same cells."""
+    decks = [("chain", chain_deck(header, netlist, vdd, corner)),
+             ("chain_step", chain_deck(header, netlist, vdd, corner, max_step_ns))]
     usual, other = (ramp_codes(parse_records(text)[0]) for text in run_ngspice(decks, workdir))
     print(f"max_step_ns = {max_step_ns}")
     for index, (first, second) in enumerate(zip(usual, other)):
@@ -356,7 +342,7 @@ def model_ramp(header, netlist, workdir, corner, vdd):
     try:
         parameters = model.extract_parameters(header, netlist, workdir / "model", corner, vdd, int(seed))
         return model.model_ramp_codes(parameters, [ramp_level(index) for index in range(RAMP_POINTS)],
-                                      workdir / "model")
+                                      workdir / "model", RAMP_FIRST_PERIOD)
     except model.BenchError as error:
         raise BenchError(f"model: {error}") from None
 
@@ -374,30 +360,25 @@ def main():
         if "CHAIN_MAX_STEP_NS" in os.environ:
             step_check(header, netlist, workdir, corner, vdd, float(os.environ["CHAIN_MAX_STEP_NS"]))
             return 0
-        # the model's block decks run beside the two long decks
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            model_job = pool.submit(model_ramp, header, netlist, workdir, corner, vdd)
-            wake_text, ramp_text = run_ngspice([("wake", wake_deck(header, netlist, vdd, corner)),
-                                                ("ramp", ramp_deck(header, netlist, vdd, corner))], workdir)
-            model_codes = model_job.result()
-        codes, weights, unknown_wake, readings, measures = parse_records(wake_text)
-        ramp_records, ramp_weights, unknown_ramp, _, ramp_measures = parse_records(ramp_text)
-        if not codes or not ramp_records:
+        # the model's block decks run after the deck, so that the bench takes one core
+        (text,) = run_ngspice([("chain", chain_deck(header, netlist, vdd, corner))], workdir)
+        codes, weights, unknown, readings, measures = parse_records(text)
+        if not codes:
             raise BenchError("the logic gave no code")
-        if not weights or not ramp_weights:
+        if not weights:
             raise BenchError("the wake-up gave no weight")
-        last_dc = release_period(WAKE_RELEASE_NS) + SETTLED_AFTER_RELEASE + 3
-        wake, settled = first_valid(codes, WAKE_RELEASE_NS, last_dc)
-        ramp = ramp_codes(ramp_records)
+        wake, settled = first_valid(codes, WAKE_RELEASE_NS, LAST_DC_PERIOD)
+        ramp = ramp_codes(codes)
         inl, span = ramp_figures(ramp)
-        stages = ramp_points(stage_codes(ramp_text))
-        analog_uw, analog_ua = supply_figures({**measures, **ramp_measures}, vdd)
-        logic_run_uw, logic_pd_uw = logic_share(wake_text, ramp_text, workdir, corner)
+        stages = ramp_points(stage_codes(text))
+        analog_uw, analog_ua = supply_figures(measures, vdd)
+        logic_run_uw, logic_pd_uw = logic_share(text, workdir, corner)
         power_uw = analog_uw + logic_run_uw
         pd_ua = analog_ua + logic_pd_uw / vdd
+        model_codes = model_ramp(header, netlist, workdir, corner, vdd)
         model_diff = model_difference(model_codes, ramp)
-        unknown = (unknown_bits(unknown_wake, (RESET_END_NS, WAKE_RELEASE_NS))
-                   + unknown_bits(unknown_ramp, idle_window()))
+        unknown = (unknown_bits(unknown, (RESET_END_NS, WAKE_RELEASE_NS))
+                   + unknown_bits(unknown, idle_window()))
     except (BenchError, OSError, ValueError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
@@ -417,7 +398,6 @@ def main():
         print(f"model_code_{index} = {code}")
     print(f"weight = {weights[-1][1]:.3f}")
     print(f"calerr = {weights[-1][2]}")
-    print(f"weight_ramp = {ramp_weights[-1][1]:.3f}")
     print(f"range_margin_mv = {range_margin_mv(weights[-1][1]):.3f}")
     print(f"dc_code = {settled}")
     print(f"clock_to_output_ns = {CLOCK_TO_OUTPUT_NS[corner]}")

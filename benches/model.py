@@ -4,16 +4,15 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "tb_model.sv", ROOT / "model" / "bampipe_model.sv",
                  ROOT / "rtl" / "bampipe_ctrl.sv", ROOT / "rtl" / "bampipe_adder.sv",
                  ROOT / "rtl" / "bampipe_clock_gate.sv"]
+MODEL_EXECUTABLE = ROOT / "build" / "model" / "bampipe_model"
 
 BOLTZMANN = 1.380649e-23
-PARALLEL_DECKS = 3
 
 # STIMULUS
 SINE_SAMPLES = 4096
@@ -21,7 +20,6 @@ SINE_CYCLES = 1921                 # odd, so every sample of the record is a new
 SINE_PEAK_V = 0.8 * 10 ** (-1 / 20)   # -1 dBFS of the +-0.8 V full scale
 DENSITY_PER_LSB = 8                # ramp samples a nominal output LSB
 DENSITY_OVERRANGE = 1.02           # the ramp runs 2 % past both ends of the DAC span
-RAMP_FIRST_PERIOD = 14             # as in benches/chain.py
 
 # stage-2 common mode while cmp2 decides (cdac2 deck)
 CMP2_COMMON_MODE = 1.17
@@ -435,12 +433,11 @@ print w2p_sum w2n_sum
 # RUNS
 
 def run_ngspice(decks, workdir):
-    """Runs each (name, text) deck in workdir, PARALLEL_DECKS at a time, one thread each."""
+    """Runs each (name, text) deck in workdir, one after another, one thread each."""
     workdir = Path(workdir)
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
-
-    def one(item):
-        name, text = item
+    logs = {}
+    for name, text in decks:
         deck = workdir / f"{name}.sp"
         deck.write_text(text)
         with open(workdir / f"{name}.log", "w") as out:
@@ -451,11 +448,8 @@ def run_ngspice(decks, workdir):
             raise BenchError(f"ngspice exited with {code}; see {name}.log")
         if re.search(r"^\s*(Error|ERROR)\b", log, re.MULTILINE):
             raise BenchError(f"ngspice reported an error; see {name}.log")
-        return name, log
-
-    with ThreadPoolExecutor(PARALLEL_DECKS) as pool:
-        return dict(pool.map(one, decks))
-
+        logs[name] = log
+    return logs
 
 
 def header_temperature(header):
@@ -629,16 +623,18 @@ def weight_error(noisy, true):
 
 # MODEL RUNS
 
-def compile_model(workdir):
-    vvp = Path(workdir).resolve() / "bampipe_model.vvp"
+def model_executable():
+    """The model that `make model` builds; a missing or stale build fails rather than give old records."""
     missing = [str(source) for source in MODEL_SOURCES if not source.exists()]
     if missing:
         raise BenchError("model sources missing: " + ", ".join(missing))
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(source) for source in MODEL_SOURCES],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
-    return vvp
+    if not MODEL_EXECUTABLE.exists():
+        raise BenchError(f"{MODEL_EXECUTABLE} is missing; run make")
+    built = MODEL_EXECUTABLE.stat().st_mtime
+    newer = [source.name for source in MODEL_SOURCES if source.stat().st_mtime > built]
+    if newer:
+        raise BenchError(f"{MODEL_EXECUTABLE} is older than {', '.join(newer)}; run make")
+    return MODEL_EXECUTABLE
 
 
 def run_model(parameters, workdir, arguments, name):
@@ -646,13 +642,13 @@ def run_model(parameters, workdir, arguments, name):
     workdir = Path(workdir).resolve()
     params = workdir / f"{name}.params"
     write_parameters(parameters, params)
-    vvp = compile_model(workdir)
+    executable = model_executable()
     log = workdir / f"{name}.log"
     with open(log, "w") as out:
-        code = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}"] + arguments,
+        code = subprocess.run([str(executable), f"+params={params}"] + arguments,
                               stdout=out, stderr=subprocess.STDOUT, cwd=workdir).returncode
     text = log.read_text(errors="replace")
-    if code != 0 or "FATAL" in text or "TIMEOUT" in text or "$finish called" not in text:
+    if code != 0 or "%Error" in text or "TIMEOUT" in text or "Verilog $finish" not in text:
         raise BenchError(f"the model run failed; see {log}")
     return parse_model_records(text)
 
@@ -685,7 +681,7 @@ def parse_model_records(text):
     return codes, weights, ramp_first, readings
 
 
-def model_ramp_codes(parameters, levels_volts, workdir, first_period=RAMP_FIRST_PERIOD):
+def model_ramp_codes(parameters, levels_volts, workdir, first_period):
     """Codes of the model with its noise off, one for each level of levels_volts (differential
     volts at the input): the model wakes up from reset with the first level held, and takes one
     level a period from first_period on (the chain's ramp periods by default), as the chain's ramp

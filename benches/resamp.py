@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 # RESIDUE LEVELS
 # differential volts at the amplifier input; the stage-2 range budget is +-44 mV
@@ -14,6 +13,7 @@ PERIOD = 100e-9
 BIT = 6.25e-9
 LSB = 1.8 * 0.9 / 1024
 FS2_CODES = 128
+MAX_STEP = 0.1e-9
 
 
 def fit_line(x, y):
@@ -131,8 +131,10 @@ def deck(header_file, netlist_file, sequence, vdd):
              "* cdac2 top plates start away from vdd\n",
              ".ic v(t2p)=1.1 v(t2n)=1.1\n",
              ".save v(topp) v(topn) v(t2p) v(t2n) v(resp) v(resn) v(amp) v(xdut.go)\n",
-             "* a bounded step: long steps ending on a pwl corner made the matrix singular\n",
-             f".tran 20p {n * PERIOD:.4e} 0 100p\n",
+             "* a bounded step: long steps ending on a pwl corner made the matrix singular, and at\n"
+             "* 0.25 ns the nonlinearity at slow read 0.13 % of stage-2 full scale low\n",
+             ".options klu\n",
+             f".tran 20p {n * PERIOD:.4e} 0 {MAX_STEP:.4e}\n",
              ".control\nrun\n",
              "let vi = v(topp) - v(topn)\nlet vo = v(t2p) - v(t2n)\nlet cm = (v(t2p) + v(t2n)) / 2\n",
              "let dropp = v(t2p) - v(resp)\nlet dropn = v(t2n) - v(resn)\n"]
@@ -188,8 +190,8 @@ def main():
     jobs = [("high", header_file, interleave(LEVELS, EXTREME), vdd),
             ("low", header_file, interleave(LEVELS, -EXTREME), vdd),
             ("typical", typ_file, interleave(CENTRE, EXTREME), 1.8)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        res = list(pool.map(lambda j: simulate(j[0], j[1], netlist_file, j[2], j[3], folder), jobs))
+    res = [simulate(name, header, netlist_file, sequence, supply, folder)
+           for name, header, sequence, supply in jobs]
     high = res[0][1::2]
     low = res[1][1::2]
     typ = res[2][1::2]

@@ -123,32 +123,36 @@ def test_release_period_first_sample_after_release():
     assert chain.release_period(sample_2 + 1.0) == 3
 
 
-def test_ramp_steps_levels_and_order():
-    steps = chain.ramp_steps()
-    assert steps[0] == (0.0, pytest.approx(-chain.RAMP_VOLTS))
+def test_input_steps_levels_and_order():
+    steps = chain.input_steps()
+    assert steps[0] == (0.0, pytest.approx(chain.DC_VOLTS))
+    assert steps[2][1] == pytest.approx(-chain.RAMP_VOLTS)
     assert steps[-1][1] == pytest.approx(chain.RAMP_VOLTS)
-    levels = [volts for _, volts in steps[::2]]
+    levels = [volts for _, volts in steps[2::2]]
     assert levels == sorted(levels)
-    # each new level is in place before the sampling instant of its period
-    for index in range(1, chain.RAMP_POINTS):
-        change = steps[2 * index][0]
+    # each level is in place before the sampling instant of its period, and the DC level
+    # holds through the last DC sample
+    for index in range(chain.RAMP_POINTS):
+        change = steps[2 * index + 1][0]
         sample = chain.period_start(chain.RAMP_FIRST_PERIOD + index) + chain.SAMPLE_AFTER_C0_NS
         previous = chain.period_start(chain.RAMP_FIRST_PERIOD + index - 1) + chain.SAMPLE_AFTER_C0_NS
         assert previous < change < sample
 
 
-def test_wake_deck_holds_every_dc_code_and_the_power_window():
-    text = chain.wake_deck("header.spice", "cells.spice", 1.8, "tt")
+def test_deck_holds_every_dc_code_and_both_windows():
+    text = chain.chain_deck("header.spice", "cells.spice", 1.8, "tt")
     end = deck_end_ns(text)
-    last_dc = chain.release_period(chain.WAKE_RELEASE_NS) + chain.SETTLED_AFTER_RELEASE + 3
-    assert code_time(last_dc) < end
+    assert chain.LAST_DC_PERIOD == chain.release_period(chain.WAKE_RELEASE_NS) + chain.SETTLED_AFTER_RELEASE + 3
+    assert code_time(chain.LAST_DC_PERIOD) < end
     windows = [float(value) for value in re.findall(r"to=([0-9.]+)n", text)]
     assert windows and max(windows) <= end
-    assert "idd_run" in text and "idd_pd" not in text
+    assert "idd_run" in text and "idd_pd" in text
+    # the active window ends before the ramp's first sample
+    assert chain.run_window()[1] <= chain.period_start(chain.RAMP_FIRST_PERIOD)
 
 
-def test_ramp_deck_codes_before_power_down():
-    text = chain.ramp_deck("header.spice", "cells.spice", 1.8, "slow")
+def test_deck_codes_before_power_down():
+    text = chain.chain_deck("header.spice", "cells.spice", 1.8, "slow")
     assert deck_end_ns(text) >= chain.idle_window()[1]
     assert ".param tco=2.7n" in text
     last_sample = chain.RAMP_FIRST_PERIOD + chain.RAMP_POINTS - 1
@@ -156,12 +160,13 @@ def test_ramp_deck_codes_before_power_down():
     pd_rise = chain.period_start(chain.PD_RISE_PERIOD) + chain.INPUT_STEP_AFTER_C0_NS
     assert chain.period_start(last_sample - 1) < pd_rise < chain.period_start(last_sample + 1)
     assert chain.idle_window()[0] > code_time(last_sample + 1)
-    assert ".tran 0.1n" in chain.ramp_deck("h", "n", 1.8, "tt", 0.1)
+    assert f"{pd_rise:.3f}n" in text
+    assert ".tran 0.1n" in chain.chain_deck("h", "n", 1.8, "tt", 0.1)
 
 
 def test_unknown_corner_fails():
     with pytest.raises(chain.BenchError):
-        chain.ramp_deck("header.spice", "cells.spice", 1.8, "nominal")
+        chain.chain_deck("header.spice", "cells.spice", 1.8, "nominal")
 
 
 def test_bench_environment_missing_setting_fails(monkeypatch):
@@ -214,6 +219,6 @@ def test_run_window_spans_ten_periods_after_release():
     assert start > chain.WAKE_RELEASE_NS + 13 * chain.PERIOD_NS
 
 
-def test_ramp_deck_runs_past_a_clk_samp_edge_after_the_idle_window():
+def test_deck_runs_past_a_clk_samp_edge_after_the_idle_window():
     # clk_samp falls in c3 of each period, 21.875 ns after c0
-    assert chain.ramp_end() > chain.idle_window()[1] + chain.SAMPLE_AFTER_C0_NS
+    assert chain.deck_end() > chain.idle_window()[1] + chain.SAMPLE_AFTER_C0_NS

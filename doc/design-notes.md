@@ -497,6 +497,27 @@ The first column is the run without mismatch.
   cells of commit 9e2a8cf). Either timing doubles the deck's 20 CPU-seconds, so it keeps 50 ns.
   The offset goes into W and the combination on the model alike, so it moves no code, but the
   model's W stays about 3 % above the chain's.
+- **Icarus took 11 to 24 CPU-seconds for one model run**, and the bench runs 66 times in CI. The
+  model is now built once by `make model` with Verilator (about 25 CPU-seconds) and one run of
+  12,500 conversions takes 0.3 CPU-seconds. On the parameters of a tt run its CODE, STAGES,
+  WEIGHT, READING and RAMP records equal those of Icarus line for line, with the noise off and on
+  at four seeds, in sine and in levels mode. Three faults were met on the way.
+- **The first Verilator build lost the first code and its wake-up ran a period late.** The
+  testbench held rst_n low from time 0, which gives no falling edge, so the control's asynchronous
+  reset never fired in either simulator. Icarus reset the flops only through the X edges that the
+  unknown run put on the gated clocks, and Verilator started from zeros with cycle and pd_sync
+  never reset. rst_n now falls at 0.5 ns. The wake-up then parks for the pd synchroniser's two
+  clk_samp edges, as on the chip, and the first code comes at sample 11 against 9 before. With the
+  noise off every sine and ramp code is unchanged at its own sample. With it on the draws fall at
+  other instants, and SNDR on the tt parameters reads 55.86 dB against 55.83 dB.
+- **Icarus took one draw more than Verilator.** At the reset edge cal falls from X, so the model's
+  release of the calibration short draws a number in Icarus alone and every later draw is one
+  apart. The testbench holds noise_on at 0 from the reset edge to its release.
+- **Every draw in Verilator was the same number.** Verilator 5.046 takes the seed argument of
+  $dist_normal as an output only, makes the model's seed a local of each function that calls it,
+  and so restarts every draw from seed 0. The build passes
+  -fno-localize. In a development check 200,000 draws gave the same values and seeds in both
+  simulators.
 
 ## Crossed corners
 
