@@ -149,7 +149,7 @@ PDK_ROOT and the sign-off command `signoff`. Only a run whose last line is SIGNO
 the pending list.
 
 ```
-make chain    # the whole converter at typical: wake-up, power-down, ramp codes and figures
+make chain    # the whole converter at typical: wake-up, ramp, power-down, codes and figures
 make flow     # the control logic routed into build/flow, which the flow and logic benches read
 make test     # builds everything, routes the logic, runs the measurement tests, then signoff run on each configuration
 ```
@@ -167,7 +167,7 @@ Runs outside CI, whose results are recorded in the design notes:
 
 | target | what it runs |
 |---|---|
-| make step-check | the ramp deck at 0.1 ns and at the usual 0.5 ns maximum step, at typical |
+| make step-check | the chain deck at 0.1 ns and at the usual 0.5 ns maximum step, at typical |
 | make crossed | each block's shortest bench at eight crossed corners of process, supply, temperature and passives |
 | make noise | .noise of the amplifier and cmp2 at frozen bias points, for the wake-up reading-noise estimate |
 | make layout-png | the pictures of the drawn cells in doc/ |
