@@ -104,7 +104,8 @@ cw_outp outp 0 5f
 cw_outn outn 0 5f
 
 .save v(outp) v(outn) v(vdd)
-.tran 10p 3.5n
+* a 25 ps step bound: at 10 ps no offset moved by more than the search's last step, 24 uV
+.tran 10p 3.5n 0 25p
 
 .control
 * decision read 2.9 ns after the clock edge; the offset is the input at
