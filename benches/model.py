@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "tb_model.sv", ROOT / "model" / "bampipe_model.sv",
                  ROOT / "rtl" / "bampipe_ctrl.sv", ROOT / "rtl" / "bampipe_adder.sv",
                  ROOT / "rtl" / "bampipe_clock_gate.sv"]
-MODEL_EXECUTABLE = ROOT / "build" / "model" / "bampipe_model"
 
 BOLTZMANN = 1.380649e-23
 
@@ -623,18 +622,16 @@ def weight_error(noisy, true):
 
 # MODEL RUNS
 
-def model_executable():
-    """The model that `make model` builds; a missing or stale build fails rather than give old records."""
+def compile_model(workdir):
+    vvp = Path(workdir).resolve() / "bampipe_model.vvp"
     missing = [str(source) for source in MODEL_SOURCES if not source.exists()]
     if missing:
         raise BenchError("model sources missing: " + ", ".join(missing))
-    if not MODEL_EXECUTABLE.exists():
-        raise BenchError(f"{MODEL_EXECUTABLE} is missing; run make")
-    built = MODEL_EXECUTABLE.stat().st_mtime
-    newer = [source.name for source in MODEL_SOURCES if source.stat().st_mtime > built]
-    if newer:
-        raise BenchError(f"{MODEL_EXECUTABLE} is older than {', '.join(newer)}; run make")
-    return MODEL_EXECUTABLE
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(source) for source in MODEL_SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
+    return vvp
 
 
 def run_model(parameters, workdir, arguments, name):
@@ -642,13 +639,13 @@ def run_model(parameters, workdir, arguments, name):
     workdir = Path(workdir).resolve()
     params = workdir / f"{name}.params"
     write_parameters(parameters, params)
-    executable = model_executable()
+    vvp = compile_model(workdir)
     log = workdir / f"{name}.log"
     with open(log, "w") as out:
-        code = subprocess.run([str(executable), f"+params={params}"] + arguments,
+        code = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}"] + arguments,
                               stdout=out, stderr=subprocess.STDOUT, cwd=workdir).returncode
     text = log.read_text(errors="replace")
-    if code != 0 or "%Error" in text or "TIMEOUT" in text or "Verilog $finish" not in text:
+    if code != 0 or "FATAL" in text or "TIMEOUT" in text or "$finish called" not in text:
         raise BenchError(f"the model run failed; see {log}")
     return parse_model_records(text)
 
@@ -684,8 +681,7 @@ def parse_model_records(text):
 def model_ramp_codes(parameters, levels_volts, workdir, first_period):
     """Codes of the model with its noise off, one for each level of levels_volts (differential
     volts at the input): the model wakes up from reset with the first level held, and takes one
-    level a period from first_period on (the chain's ramp periods by default), as the chain's ramp
-    deck does. Raises BenchError when the model fails or a code is missing."""
+    level a period from first_period on. Raises BenchError when the model fails or a code is missing."""
     workdir = Path(workdir).resolve()
     levels = workdir / "levels.txt"
     levels.write_text("".join(f"{level:.9f}\n" for level in levels_volts))

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work (cases R and S) and once more on the first cut, the
-whole converter on schematic transistors (cases C). Each review worked concrete failing cases through
+The plan was reviewed twice before circuit work (cases R and S), once more on the first cut, the
+whole converter on schematic transistors (cases C), and once on the built converter with its drawn
+cells, model, routed logic and datasheet (cases D). Each review worked concrete failing cases through
 the plan or the circuits. Every case is kept here with the test or run that covers it. A case whose
 part is not built yet stands in signoff/pending until that part lands.
 
@@ -177,3 +178,61 @@ part is not built yet stands in signoff/pending until that part lands.
        weight_error at +-1/4 code)
      - ctrl bench with the model's noise off: the weight within 1/4 code in every gain case; the
        model's own row
+   * - D1
+     - The amplifier's floating tail bows the transfer: the stage-1 step is about 1 % larger at 0.8 V
+       than at 0 V
+     - serious
+     - open: hold the tail while amp is low; until then the model carries the stage-1 scale
+     - pending row amp_tail
+   * - D2
+     - The vcm booster puts 2.2 to 2.4 V across 1.8 V devices each conversion
+     - serious
+     - open: bottom plate held low until the gate has risen, with stress rows on the cdac decks
+     - pending row review_d2
+   * - D3
+     - DNL is read in eighths of an LSB, with 0.05 LSB of margin
+     - serious
+     - open: transitions resolved to 1/64 LSB on the model
+     - pending row review_d3
+   * - D4
+     - cdac2 mismatch is left out of the DNL draws
+     - moderate
+     - open: each cdac2 bit and side from its own small-signal run
+     - pending row review_d4
+   * - D5
+     - The model's W is 3 to 7 % above the chain's
+     - serious
+     - open: the cause found on the core deck, the model's amplifier deck driven as in the converter
+     - pending row review_d5
+   * - D6
+     - The model's parameter mapping is untested
+     - moderate
+     - open: a fixture of unequal values asserted against each source figure
+     - pending row review_d6
+   * - D7
+     - The routed logic takes 411 uW, 56 % of the macro's power
+     - serious
+     - open: pointers and enables decoded from a synchronous counter, one gate for the slow controls
+     - pending row review_d7
+   * - D8
+     - CI took 82 to 108 minutes and about 505 CPU-minutes on 8 cores; a 2-core machine could land
+       nothing
+     - serious
+     - each bench measured, then: never more simulations than cores (configurations one after
+       another on nproc cores, every bench one ngspice at a time, flows on two threads); one chain
+       deck a corner; one sine deck; resamp on KLU (the chain's step and bypass failed its A/B at
+       slow); cmpofs at a 25 ps step (a slow ramp costs more than the bisection); the model's decks
+       in series; a padded floorplan. Nothing dropped. Still over the budget (pending row ci_cpu)
+     - design notes, CI cost: the table and each cut's A/B run; .ci/run on a clean clone of COMMIT
+       pinned to two cores, RESULT2
+   * - D9
+     - cmp2 is judged at 1.1 and 1.6 V common mode, which the converter never has together
+     - moderate
+     - open: cmp2's rows judged over the stage-2 common mode measured at each corner
+     - pending row review_d9
+   * - D10
+     - Power-down sequences untried; the chain's logic delay is a typed constant
+     - moderate
+     - open: ctrl cases for pd during the wake-up, a one-period pulse and an early release; output
+       arrivals from the routed timing
+     - pending row review_d10

@@ -6,15 +6,14 @@ module tb_model;
   // TIMING
   // as in benches/chain.py: c0 of period 0 rises at 101.05 ns; clk_samp is high from the
   // clk_bit falling edge in c15 to the one in c3, whose instant is the sample
-  localparam real FIRST_C0_NS    = 101.05;
-  localparam real BIT_NS         = 6.25;
-  localparam real PERIOD_NS      = 100.0;
-  localparam real SAMP_HIGH_NS   = 25.0;
-  localparam real RESET_START_NS = 0.5;
-  localparam real RESET_END_NS   = 40.0;
-  localparam real PI             = 3.14159265358979;
+  localparam real FIRST_C0_NS  = 101.05;
+  localparam real BIT_NS       = 6.25;
+  localparam real PERIOD_NS    = 100.0;
+  localparam real SAMP_HIGH_NS = 25.0;
+  localparam real RESET_END_NS = 40.0;
+  localparam real PI           = 3.14159265358979;
 
-  logic       clk_bit = 1'b0, clk_samp = 1'b0, rst_n = 1'b1, pd = 1'b0;
+  logic       clk_bit = 1'b0, clk_samp = 1'b0, rst_n = 1'b0, pd = 1'b0;
   logic [9:0] dout;
   logic       dvalid, calerr;
 
@@ -43,20 +42,7 @@ module tb_model;
     end
   end
 
-  // The control's flops reset on the falling edge of rst_n, and a level held from time 0 has no
-  // edge, so rst_n falls just after time 0. The noise is held off through the reset, because
-  // Icarus sees cal fall from X there and would take a draw that Verilator does not.
-  int noise_setting;
-
-  initial begin
-    #(RESET_START_NS);
-    noise_setting  = model.noise_on;
-    model.noise_on = 0;
-    rst_n          = 1'b0;
-    #(RESET_END_NS - RESET_START_NS);
-    rst_n          = 1'b1;
-    model.noise_on = noise_setting;
-  end
+  initial #(RESET_END_NS) rst_n = 1'b1;
 
   // STIMULUS
   // +mode=sine: +samples=N sine codes (+cycles, +peak), then +ramp=N density codes with the

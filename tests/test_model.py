@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -335,53 +334,3 @@ def test_comparator_deck_times_the_first_latch_node_to_fall():
     deck = model.comparator_deck("header.spice", "cells.spice", "cmp1", 0.9)
     assert "min(v(xtime.la), v(xtime.lb))" in deck
     assert "targ v(latch_low)" in deck
-
-
-# MODEL EXECUTABLE
-
-def model_in(tmp_path, monkeypatch, source_age_s):
-    source = tmp_path / "tb_model.sv"
-    source.write_text("module tb_model; endmodule\n")
-    executable = tmp_path / "bampipe_model"
-    executable.write_text("")
-    built = executable.stat().st_mtime
-    os.utime(source, (built + source_age_s, built + source_age_s))
-    monkeypatch.setattr(model, "MODEL_SOURCES", [source])
-    monkeypatch.setattr(model, "MODEL_EXECUTABLE", executable)
-    return executable
-
-
-def test_a_built_model_is_taken(tmp_path, monkeypatch):
-    executable = model_in(tmp_path, monkeypatch, -10)
-    assert model.model_executable() == executable
-
-
-def test_a_missing_model_fails(tmp_path, monkeypatch):
-    model_in(tmp_path, monkeypatch, -10).unlink()
-    with pytest.raises(BenchError, match="run make"):
-        model.model_executable()
-    with pytest.raises(BenchError, match="run make"):
-        model.run_model(full_parameters(), tmp_path, ["+noise=0"], "missing")
-
-
-def test_a_model_older_than_a_source_fails(tmp_path, monkeypatch):
-    model_in(tmp_path, monkeypatch, 10)
-    with pytest.raises(BenchError, match="older than tb_model.sv; run make"):
-        model.model_executable()
-
-
-def built_model_parameters():
-    p = ideal_parameters()
-    p.update({"temp_k": 300.15, "c1_top_f": 3e-12, "alpha": 0.93, "seed": 1.0, "amp_noise_density": 0.0,
-              "amp_time_s": 6e-9, "dither_quarter_v": 0.25 * 0.45 * 2 * 0.008})
-    for name in ("cmp1_offset_v", "cmp1_noise_v", "sample_noise_v", "amp_noise_v", "cmp2_offset_v", "cmp2_noise_v"):
-        p[name] = 0.0
-    return p
-
-
-def test_the_built_model_gives_rising_codes(tmp_path):
-    # the real executable of `make model`, so that pytest fails when it is missing
-    codes = model.model_ramp_codes(built_model_parameters(), [-0.6, -0.2, 0.0, 0.2, 0.6], tmp_path, 14)
-    assert all(0 < code < 1023 for code in codes)
-    assert codes == sorted(codes) and len(set(codes)) == len(codes)
-    assert abs(codes[2] - 511.5) < 2

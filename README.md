@@ -154,9 +154,8 @@ make flow     # the control logic routed into build/flow, which the flow and log
 make test     # builds everything, routes the logic, runs the measurement tests, then signoff run on each configuration
 ```
 
-`make` alone lints and synthesises the control logic, builds its d_cosim model, builds the real-number
-model with Verilator into build/model and writes the GDS of the drawn cells from their Magic scripts.
-`make sine` runs the coherent sine at typical. CI runs `.ci/run`,
+`make` alone lints and synthesises the control logic, builds its d_cosim model and writes the GDS of the
+drawn cells from their Magic scripts. `make sine` runs the coherent sine at typical. CI runs `.ci/run`,
 which calls `make test` and prints its wall and CPU time: on a clean clone of commit 0a467ea, 5980 s
 (100 minutes) of wall time and 504 CPU-minutes on 8 cores, over the 30 minutes and 200 CPU-minutes
 aimed at (pending row ci_cpu). That run failed on the ctrl bench, which commit e91cd11 mends; the

@@ -497,27 +497,26 @@ The first column is the run without mismatch.
   cells of commit 9e2a8cf). Either timing doubles the deck's 20 CPU-seconds, so it keeps 50 ns.
   The offset goes into W and the combination on the model alike, so it moves no code, but the
   model's W stays about 3 % above the chain's.
-- **Icarus took 11 to 24 CPU-seconds for one model run**, and the bench runs 66 times in CI. The
-  model is now built once by `make model` with Verilator (about 25 CPU-seconds) and one run of
-  12,500 conversions takes 0.3 CPU-seconds. On the parameters of a tt run its CODE, STAGES,
-  WEIGHT, READING and RAMP records equal those of Icarus line for line, with the noise off and on
-  at four seeds, in sine and in levels mode. Three faults were met on the way.
-- **The first Verilator build lost the first code and its wake-up ran a period late.** The
-  testbench held rst_n low from time 0, which gives no falling edge, so the control's asynchronous
-  reset never fired in either simulator. Icarus reset the flops only through the X edges that the
-  unknown run put on the gated clocks, and Verilator started from zeros with cycle and pd_sync
-  never reset. rst_n now falls at 0.5 ns. The wake-up then parks for the pd synchroniser's two
-  clk_samp edges, as on the chip, and the first code comes at sample 11 against 9 before. With the
-  noise off every sine and ramp code is unchanged at its own sample. With it on the draws fall at
-  other instants, and SNDR on the tt parameters reads 55.86 dB against 55.83 dB.
-- **Icarus took one draw more than Verilator.** At the reset edge cal falls from X, so the model's
-  release of the calibration short draws a number in Icarus alone and every later draw is one
-  apart. The testbench holds noise_on at 0 from the reset edge to its release.
-- **Every draw in Verilator was the same number.** Verilator 5.046 takes the seed argument of
-  $dist_normal as an output only, makes the model's seed a local of each function that calls it,
-  and so restarts every draw from seed 0. The build passes
-  -fno-localize. In a development check 200,000 draws gave the same values and seeds in both
-  simulators.
+- **Icarus takes 11 to 24 CPU-seconds for one model run**, and the bench runs 66 times in CI. A
+  build of the model with Verilator (`verilator --binary --timing`, about 25 CPU-seconds once) ran
+  the same 12,500 conversions in 0.3 CPU-seconds, and on the parameters of a tt run its CODE,
+  STAGES, WEIGHT, READING and RAMP records equalled Icarus's line for line, with the noise off and
+  on at four seeds, in sine and in levels mode (development runs of commit 3734ca8). Two faults had
+  to be mended for that. Verilator 5.046 takes the seed argument of $dist_normal as an output only
+  and made every draw start again from seed 0, which `-fno-localize` cures. The testbench holds
+  rst_n low from time 0, which gives no falling edge, so the control's asynchronous reset never
+  fires: Icarus resets the flops only through the X edges that the unknown state puts on the gated
+  clocks, and its wake-up skips the pd synchroniser's two clk_samp edges, so the first code comes
+  at sample 9 where the chip gives it at 11. With rst_n falling at 0.5 ns both simulators agree, the
+  noise-free codes are unchanged at their own samples, and the noise draws fall at other instants.
+- **With the reset mended, one draw at tt misses DNL.** In the clean-clone run of commit eb19dc5
+  (six cores) draw 6 at tt read a weight error of -0.26 codes and DNL 0.876 LSB against the 0.8 LSB
+  limit, where the testbench of before reads +0.24 codes and 0.50 LSB for the same draw. Every
+  other draw at every corner stayed within 0.75 LSB, and the nominal SNDR moved from 55.83 to
+  55.86 dB at tt. The weight's reading noise and its quarter-code quantisation (row weight_error)
+  thus decide the DNL row by the draw of the noise, not by the design's margin. The Verilator build
+  and the reset were taken back out, so that the model bench runs as before, and the finding is
+  listed in signoff/pending (model_reset) beside review case D3.
 
 ## Crossed corners
 
@@ -572,8 +571,10 @@ cmp2 extracted).
 ## Logic
 
 The control logic is synthesised and routed by the kit's stock ORFS (sky130hd) with `make flow`,
-which takes 8 to 10 minutes on two threads, most of it in global and detailed routing. The figures
-of this section come from the flow, the flow bench and the logic bench on the commit that adds them.
+which takes about 5 minutes on two threads (319 s in the clean-clone run of commit eb19dc5 pinned to
+two cores), most of it in pin access and detailed routing. The figures of this section come from
+the flow, the flow bench and the logic bench on the commit that adds them, except where a later run
+is named.
 
 - **The combination did not fit one bit cycle (review case C10).** Code registers, the 8 x 10 multiply,
   the rounding add and the clamp took 12.8 ns at ss_n40C_1v60 against 6.25 ns. dout is now loaded at
@@ -638,3 +639,106 @@ the chain's hookup. Leakage at typical is about 0.01 nW a cell.
 The routed logic, simulated on the committed trace and read by OpenSTA with its SPEF at typical, takes
 411 uW in conversion and 0.785 uA in power-down. With the clock stop left out (the planted fault
 clock_never_stops, routed afresh in a copy) the power-down figure is 205 uA.
+
+## CI cost (review case D8)
+
+Clean-clone runs of `.ci/run` took 82 to 108 minutes of wall time and 505 to 547 CPU-minutes on 8
+cores, against CI's limit of 120 minutes a run. A 2-core machine could land nothing. We measured
+every bench first, then cut where the table pointed, largest first, with nothing dropped: every row,
+corner, sample count, fault and check is still run.
+
+### Measured
+
+Each bench of commit 75bfc62 was run in a clean clone by `signoff sim signoff/bampipe.toml BENCH
+-j 1` under `/usr/bin/time`, at each of its corners. The machine was not quiet: the measurements ran
+up to eight at a time on 8 cores, beside development runs, at a load of 8 to 14. Against a run
+alone every figure is inflated, by about 70 % for the model (91 CPU-s a run here against 53 alone),
+so the table ranks the benches rather than timing them. The model draws and the mismatch rows were
+run with fewer samples (marked), and their CI share is the CPU a run times the runs that CI makes.
+The faults were not run apart: each is the cost of the row that it reruns.
+
+| bench | corner or samples | CPU-s measured | CI share, CPU-s | % | dominated by |
+|---|---|---|---|---|---|
+| chain | tt, slow, fast | 3988, 3652, 3641 | 11,281 | 34 | two decks a corner (2686 and 2923 ns), 13.5 accepted time points a ns at 4.4 Newton iterations, 6 ms of device evaluation an iteration; the model's decks beside them |
+| model | tt 21 runs, slow 5, fast 5 | 1904, 514, 459 | 6000 (63 runs) | 18 | the amplifier deck (250 ns at 0.25 ns, cdac2's netlist expansion) and Icarus's 12,500 conversions (11 to 24 s) |
+| sine | tt | 4866 | 4866 | 15 | two 16-sample halves, each after its own wake-up (3143 ns each) |
+| resamp | tt, slow, fast | 1277, 1287, 1287 | 3851 | 12 | three decks at a 100 ps step on the SPARSE solver |
+| cmp2ofs | tt, 10 samples | 517 | 1457 (31 runs) | 4 | 18 bisection transients a sample |
+| faults | four | | 2387 | 7 | cmp1_short_pair reruns cmpofs (995), clock_never_stops routes the logic again (1096), cdac1_missing_unit reruns sndr (three model runs, 290), weight_clamps_swapped the ctrl bench (6) |
+| build and flow | make all flow | 1090 | 1090 | 3 | detailed routing 706 and global routing with repair 213, on 8 threads |
+| cmpofs | tt, 10 samples | 353 | 995 (31 runs) | 3 | 11 bisection transients a sample at a 10 ps step |
+| resampofs | tt, 10 samples | 311 | 876 (31 runs) | 3 | two 70 ns transients a sample at 100 ps |
+| block decks | bootsw, cdac1, cmp1, cmp2 at 3 corners | 77, 86, 109, 145 | 417 | 1 | short transients (cdac2 not measured: about 530 CPU-s in the run below) |
+| drawn cells | resamp.toml (cmp2.toml not measured) | 28 | 28 | < 1 | DRC, LVS, extraction |
+| ctrl, logic, flow benches | | 6, 6, 5 | 17 | < 1 | Icarus, OpenSTA |
+
+The sum, about 33,000 CPU-s or 550 CPU-minutes, agrees with the CI runs above. Four more costs
+did not show in the table but in those runs: the three configurations started at once, so that
+signoff's runs and the benches' own parallel decks (two in the chain and the sine, three in the
+model, two in resamp) put 13 to 17 processes on 8 cores, which slowed each by 25 to 40 %.
+
+### Cuts
+
+Each cut was checked by an A/B run against the measured run of the same corner, where the
+measured run is the reference.
+
+- **Never more simulations than cores.** `make test` runs the configurations one after another,
+  each with `signoff run -j $(nproc)`, and every bench runs one ngspice at a time: the chain its
+  deck and then the model's decks, the model its six decks in series, resamp its three decks in
+  series. The flow runs on two threads at most, so that the fault's second routing leaves the
+  other cores to signoff. Every job count comes from `nproc`, which follows the CPU affinity.
+- **The chain: one deck a corner.** Held in power-down from reset, released at 250 ns, the DC input
+  until period 25 (the settled value from the last four DC codes, 20 to 23 periods after release, as
+  before), the eight ramp points in periods 26 to 33, pd raised in period 32, and power-down with
+  clocks running averaged over periods 36 to 40: 4124 ns in place of 2686 plus 2923 ns. The active
+  power window, the idle window and the two power-down windows of unknown_bits are those of the two
+  decks. A/B at tt (`signoff sim signoff/bampipe.toml chain --corner tt` of this change against the
+  measured run of commit 75bfc62): W 66.75 from the same instant, every DC code, all eight ramp codes
+  (41 ... 983) with their stage codes, first_valid 13 and the model's codes equal, power 731.14
+  against 731.12 uW and pd current 1.2901 against 1.2902 uA, 2909 against 3988 CPU-s on the same
+  loaded machine. At slow and fast the clean-clone run below gives the same W, first_valid, DC code
+  and ramp and model codes as the measured runs, and the transistors' power and pd current within
+  0.01 %. The chain no longer prints weight_ramp, the second deck's own weight, which no row judged.
+- **The sine: one deck.** 32 samples after one wake-up, 4742 ns in place of two halves of 3143 ns.
+  The first sixteen samples are the first half's run exactly; the second sixteen now follow them in
+  the same deck rather than an inverted sine after a fresh wake-up.
+  SINEAB
+- **resamp on KLU.** Its decks keep the 100 ps step and drop ngspice's SPARSE solver for KLU. The
+  chain's 0.5 ns step with device bypass, which the plan named, moved gain_dev_pct at slow from
+  +4.74 to +1.84 % and the nonlinearity from 0.63 to 0.42 %, and 0.25 ns without bypass still
+  moved the nonlinearity to 0.50 %, so both were dropped. With KLU at 100 ps (`signoff sim
+  signoff/bampipe.toml resamp` at each corner against commit 75bfc62): tt -0.001 %, 0.4337 %,
+  6.504 ns, all equal; slow +4.736 %, 0.6324 %, 8.012 ns, all equal; fast -1.493 against -1.496 %,
+  0.1615 against 0.1619 %, 5.951 against 5.950 ns. CPU 850 to 910 against 1277 to 1287 s a corner.
+- **The offset rows.** A slow ramp in place of the bisection would need one decision a clock cycle
+  across the search range: 2000 cycles of 6.25 ns to reach the 24 uV step that cmpofs's eleven
+  bisection transients of 3.5 ns reach, so the bisection stays. cmpofs ran at a 10 ps step (the
+  default bound of `.tran 10p`); at 25 ps its CPU a sample falls by a third (20.6 against 32 s) and
+  in ten samples (`--samples 10` at tt) seven offsets are equal and three move by 24 uV, one step
+  of the search. cmp2ofs at 40 ps in place of 20 ps moved one offset at 1.6 V common mode by 0.31 mV
+  at cmp2's input and saved a quarter of its CPU, so it keeps 20 ps. resampofs on KLU moved one
+  offset by 0.09 mV and saved 12 %, so it keeps SPARSE.
+- **The model.** Its six decks now run in series. A build with Verilator cut Icarus's 11 to 24
+  CPU-s a run to 0.3 s, but needed a mended reset in the testbench, and with it one tt draw missed
+  DNL (notes under Model), so the model stays on Icarus for now. KLU with device bypass on the
+  amplifier deck saved 18 % of that deck but moved its held outputs by up to 0.4 %, and KLU alone
+  saved nothing, so the decks are unchanged. A run took 55.5 CPU-s on average over the 63 runs of
+  the clean-clone run of commit eb19dc5 with the Verilator build, so about 70 s with Icarus; of a
+  run alone at tt, the amplifier deck took 30 s (18 s of it netlist expansion and parsing) and
+  cdac1's deck 10 s.
+- **The flow.** A core at 45 % utilisation with one site of padding either side of every cell, in
+  place of 35 % unpadded, and no per-stage metric reports. The padding leaves met1 room to reach the
+  li1 pins: the detailed router's first pass fell from about 560 violations to 380, routing cleared
+  in one pass fewer, and pin access fell from about 200 to 120 CPU-s. One routing took 652 CPU-s
+  on two threads against 1125 (`FLOW_CORES=2 bash flow/run.sh`, beside the fault's routing), with
+  setup slack 0.158 ns and hold slack 0.148 ns at the worse of slow and fast (0.115 and 0.140 before),
+  no violation, clk_bit still loading only the clock stop's A pin, and the routed logic's power at
+  415.27 uW and 0.785 uA on the committed trace (411.34 and 0.785 before). The fault's routing
+  completed in 926 CPU-s with one antenna diode, and its pd_ua reads 205 uA. Skipping pin access
+  inside detailed routing saved another 240 CPU-s but made the fault's reroute stop on the diode that
+  the antenna repair added, so it was dropped. Pin access costs about 2 CPU-minutes a call and runs
+  at least twice, so a flow of 5 CPU-minutes is out of reach with the stock flow.
+
+### Result
+
+RESULT
