@@ -104,7 +104,7 @@ datasheet:
 pytest:
 	python3 -m pytest -q tests
 
-# the configurations one after another, each on every core; the benches run one ngspice each
+# the configurations one after another, each on every core
 test: all flow pytest
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

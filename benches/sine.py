@@ -14,6 +14,7 @@ SIGNAL_BIN = 15               # 15 cycles in 32 samples at 10 MS/s: 4.6875 MHz
 FREQUENCY_HZ = 4.6875e6
 PEAK_VOLTS = 0.8 * 10 ** (-1 / 20)
 FIRST_PERIOD = 14             # the first valid code after reset comes from period 12
+HALF = SAMPLES // 2
 
 
 def sine_codes(codes, first=FIRST_PERIOD, count=SAMPLES):
@@ -42,26 +43,31 @@ def sndr_db(samples, signal_bin=SIGNAL_BIN):
     return 10 * np.log10(signal / rest)
 
 
-def deck_end():
-    """End of the run: 1 ns after the code of the last sample is taken."""
-    return period_start(FIRST_PERIOD + SAMPLES) + CODE_AFTER_C0_NS + 1.0
+def half_end():
+    """End of a half's run: 1 ns after the code of its last sample is taken."""
+    return period_start(FIRST_PERIOD + HALF) + CODE_AFTER_C0_NS + 1.0
 
 
-def sine_deck(header, netlist, vdd, corner):
-    amplitude = PEAK_VOLTS / 2
+def half_deck(header, netlist, vdd, corner, sign):
+    # Sixteen samples of this sine take 7.5 cycles, so the second half of the record is the same
+    # sine inverted: two runs of 16 conversions after identical wake-ups give the 32 in half the time.
+    amplitude = sign * PEAK_VOLTS / 2
     stimulus = f"""vinp_src inp_src 0 sin(0.9 {amplitude:.5f} {FREQUENCY_HZ:.6g} 0 0 17)
 vinn_src inn_src 0 sin(0.9 {-amplitude:.5f} {FREQUENCY_HZ:.6g} 0 0 17)
 vrstn_src rstn_src 0 pwl(0 0 40n 0 40.1n {vdd})
 vpd_src pd_src 0 0
 .save i(vdd)"""
-    return core_deck("bampipe sine", header, netlist, corner, stimulus, deck_end(), "")
+    end = half_end()
+    return core_deck("bampipe sine", header, netlist, corner, stimulus, end, "")
 
 
 def main():
     try:
         header, netlist, workdir, corner, vdd = bench_environment()
-        (text,) = run_ngspice([("sine", sine_deck(header, netlist, vdd, corner))], workdir)
-        samples = sine_codes(parse_records(text)[0])
+        logs = run_ngspice([("sine_first", half_deck(header, netlist, vdd, corner, 1)),
+                            ("sine_second", half_deck(header, netlist, vdd, corner, -1))], workdir)
+        halves = [sine_codes(parse_records(text)[0], count=HALF) for text in logs]
+        samples = np.concatenate(halves)
         value = sndr_db(samples)
     except (BenchError, OSError, ValueError) as error:
         print(f"sine: {error}", file=sys.stderr)

@@ -219,12 +219,12 @@ part is not built yet stands in signoff/pending until that part lands.
        nothing
      - serious
      - each bench measured, then: never more simulations than cores (configurations one after
-       another on nproc cores, every bench one ngspice at a time, flows on two threads); one chain
-       deck a corner; one sine deck; resamp on KLU (the chain's step and bypass failed its A/B at
+       another on nproc cores, every bench but the sine one ngspice at a time, flows on two threads);
+       one chain deck a corner; resamp on KLU (the chain's step and bypass failed its A/B at
        slow); cmpofs at a 25 ps step (a slow ramp costs more than the bisection); the model's decks
        in series; a padded floorplan. Nothing dropped. Still over the budget (pending row ci_cpu)
-     - design notes, CI cost: the table and each cut's A/B run; .ci/run on a clean clone of COMMIT
-       pinned to two cores, RESULT2
+     - design notes, CI cost: the table and each cut's A/B run; .ci/run on a clean clone of eb19dc5
+       pinned to six cores, 7147 s and 404 CPU-minutes; the 2-core run not completed
    * - D9
      - cmp2 is judged at 1.1 and 1.6 V common mode, which the converter never has together
      - moderate

@@ -71,12 +71,15 @@ def read_codes(path, expected=None):
 
 
 def transistor_sine_codes(folder):
-    """The 32 codes of the sine bench, in sample order."""
-    path = Path(folder) / "sine.log"
-    try:
-        return sine.sine_codes(parse_records(path.read_text())[0])
-    except (BenchError, OSError, ValueError) as error:
-        raise PlotError(f"{path}: {error}") from None
+    """The 32 codes of the sine bench, joined from its two halves as the bench joins them."""
+    halves = []
+    for name in ("sine_first.log", "sine_second.log"):
+        path = Path(folder) / name
+        try:
+            halves.append(sine.sine_codes(parse_records(path.read_text())[0], count=sine.HALF))
+        except (BenchError, OSError, ValueError) as error:
+            raise PlotError(f"{path}: {error}") from None
+    return np.concatenate(halves)
 
 
 # MEASUREMENTS
@@ -244,7 +247,7 @@ def netlist_text(bench_folder):
 def sine_folder(run):
     for folder in (Path(run) / "build/signoff/bampipe/spec/sine/tt",
                    Path(run) / "build/signoff/bampipe.sim.sine/spec/sine/tt"):
-        if (folder / "sine.log").exists():
+        if (folder / "sine_first.log").exists():
             return folder
     raise PlotError(f"no sine bench run at tt under {run}/build/signoff")
 

@@ -386,13 +386,15 @@ def code_log(codes, first_period=14):
     return "\n".join(lines) + "\n"
 
 
-def test_sine_codes_in_sample_order(tmp_path):
-    (tmp_path / "sine.log").write_text(code_log(range(100, 132)))
+def test_sine_halves_join_in_order(tmp_path):
+    (tmp_path / "sine_first.log").write_text(code_log(range(100, 116)))
+    (tmp_path / "sine_second.log").write_text(code_log(range(200, 216)))
     codes = plots.transistor_sine_codes(tmp_path)
-    assert list(codes) == list(range(100, 132))
+    assert list(codes) == list(range(100, 116)) + list(range(200, 216))
 
 
-def test_sine_with_missing_code_fails(tmp_path):
-    (tmp_path / "sine.log").write_text(code_log(range(100, 131)))
-    with pytest.raises(plots.PlotError, match="sine.log"):
+def test_sine_half_with_missing_code_fails(tmp_path):
+    (tmp_path / "sine_first.log").write_text(code_log(range(100, 116)))
+    (tmp_path / "sine_second.log").write_text(code_log(range(200, 215)))
+    with pytest.raises(plots.PlotError, match="sine_second"):
         plots.transistor_sine_codes(tmp_path)

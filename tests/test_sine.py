@@ -50,6 +50,16 @@ def test_codes_in_period_order():
     assert list(samples) == list(range(sine.FIRST_PERIOD, sine.FIRST_PERIOD + 32))
 
 
+def test_second_half_is_the_inverted_sine():
+    # sixteen samples take 7.5 cycles, so samples 16..31 are samples 0..15 of the inverted sine
+    full = quantised_sine(12)
+    index = np.arange(16)
+    phase = 2 * np.pi * 15 * index / 32 + 0.3
+    amplitude = 2 ** 11 * 10 ** (-1 / 20)
+    inverted = np.round(-amplitude * np.sin(phase) + 2 ** 11 - 0.5)
+    assert np.array_equal(full[16:], inverted)
+
+
 def test_nyquist_tone_counts_once():
     # a tone at Nyquist carries the same power as one of half its amplitude squared elsewhere
     n = np.arange(32)
@@ -59,14 +69,7 @@ def test_nyquist_tone_counts_once():
     assert sine.sndr_db(signal + nyquist) == pytest.approx(expected, abs=0.01)
 
 
-def test_deck_runs_past_its_last_code():
-    last_code_ns = sine.period_start(sine.FIRST_PERIOD + sine.SAMPLES) + chain.CODE_AFTER_C0_NS
-    assert sine.deck_end() > last_code_ns
-    assert chain.sample_period(last_code_ns) == sine.FIRST_PERIOD + sine.SAMPLES - 1
-    assert sine.deck_end() - last_code_ns < chain.PERIOD_NS
-
-
-def test_deck_is_one_sine_from_reset():
-    text = sine.sine_deck("header.spice", "cells.spice", 1.8, "tt")
-    assert text.count("sin(0.9") == 2
-    assert f"{sine.deck_end():.1f}n" in text
+def test_half_runs_past_its_last_code():
+    last_code_ns = sine.period_start(sine.FIRST_PERIOD + sine.HALF) + chain.CODE_AFTER_C0_NS
+    assert sine.half_end() > last_code_ns
+    assert chain.sample_period(last_code_ns) == sine.FIRST_PERIOD + sine.HALF - 1

@@ -27,8 +27,12 @@ bampipe_ctrl (SystemVerilog): pointers, enables, amp, smp2, dither, wake-up weig
 The residue amplifier (resamp, with its detector and bias) and the stage-2 comparator (cmp2) are drawn
 in Magic and simulated as their extracted netlists wherever they appear; every other block is its
 schematic with estimated wire loads. The control logic is routed by the kit's stock ORFS. Every figure
-below comes from one `.ci/run` on a clean clone of commit 0a467ea (`signoff run` of the three
-configurations), unless marked otherwise. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and
+below comes from one `.ci/run` on a clean clone of commit eb19dc5 pinned to six cores (`signoff run`
+of the three configurations), unless marked otherwise. The model's rows come from the CI run of
+commit 0a467ea: eb19dc5 built the model with Verilator and a mended testbench reset, which this tree
+has taken back out (design notes, Model), and the model's code here is that of 0a467ea with its
+block decks run in series, which gave the same figures in a check of the nominal run and six draws
+at tt. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and
 fast (ff, 1.98 V, 105 C).
 
 | row | limit | tt | slow | fast | netlists | bench |
@@ -37,26 +41,24 @@ fast (ff, 1.98 V, 105 C).
 | frame, 8-point ramp from the end-point line | <= 2 LSB | 0.71 | 0.86 | 1.43 | drawn cells extracted | chain |
 | function, ramp span against ideal | 80 to 120 % | 94.35 | 93.75 | 95.15 | drawn cells extracted | chain |
 | function at typical, SNDR of a -1 dBFS 4.6875 MHz sine, 32 samples, noise-free | >= 55 dB | 58.14 | | | drawn cells extracted | sine |
-| residue gain, deviation from typical | +-25 % | -0.00 | +4.74 | -1.50 | extracted amplifier | resamp |
+| residue gain, deviation from typical | +-25 % | -0.00 | +4.74 | -1.49 | extracted amplifier | resamp |
 | residue nonlinearity, % of stage-2 full scale | <= 1 % | 0.43 | 0.63 | 0.16 | extracted amplifier | resamp |
 | stage-1 comparator offset, mean +-3 sigma of 30 samples | +-8 mV | -6.90 to 7.66 | | | schematic | cmpofs |
 | SNDR on the model, -1 dBFS near Nyquist, 4096 samples, noise an estimate | >= 55 dB | 55.83 | 55.72 | 55.99 | model from block decks | model |
 | SNDR on the model at typical (stretch) | >= 58 dB | 55.83 | | | model from block decks | model |
 | DNL on the model after wake-up, 20 mismatch draws a corner | +-0.8 LSB | -0.50 to 0.63 | -0.62 to 0.75 | -0.50 to 0.63 | model from block decks | model |
-| power at 10 MS/s, transistors and routed logic | <= 1000 uW | 731 | (570) | (967) | drawn cells extracted, routed logic | chain |
-| power-down current, clocks running, transistors and routed logic | <= 5 uA | 1.29 | (1.30) | 20.6 (stretch <= 40) | drawn cells extracted, routed logic | chain |
+| power at 10 MS/s, transistors and routed logic | <= 1000 uW | 735 | (572) | (971) | drawn cells extracted, routed logic | chain |
+| power-down current, clocks running, transistors and routed logic | <= 5 uA | 1.29 | (1.30) | 20.5 (stretch <= 40) | drawn cells extracted, routed logic | chain |
 | model against the transistor ramp, largest difference | <= 1 LSB | 1 | 1 | 1 | model, drawn cells extracted | chain |
 | control bench, failed checks | 0 | 0 | | | RTL around the model | ctrl |
 | unknown outputs after reset | 0 | 0 | | | RTL | ctrl |
-| routed logic, worst setup slack at slow and fast, 5 % derate | >= 0 ns | 0.115 | | | routed logic | flow |
-| routed logic, worst hold slack at slow and fast, 5 % derate | >= 0 ns | 0.140 | | | routed logic | flow |
+| routed logic, worst setup slack at slow and fast, 5 % derate | >= 0 ns | 0.158 | | | routed logic | flow |
+| routed logic, worst hold slack at slow and fast, 5 % derate | >= 0 ns | 0.148 | | | routed logic | flow |
 | routed logic, routing DRC, antenna and unrouted nets | 0 | 0 | | | routed logic | flow |
 
 Figures in parentheses are printed but not judged at that corner. The chain's power splits into
-321 uW of transistors and 410 uW of routed logic at tt, and its power-down current into 0.51 and
-0.78 uA. In that run the ctrl bench stopped before its checks, because the ideal converter that it
-gives the model lacked the model's new stage-1 scale; the two ctrl figures above come from `signoff
-sim signoff/bampipe.toml ctrl --corner tt` on commit e91cd11, which adds it. The chain's slow run
+321 uW of transistors and 414 uW of routed logic at tt, and its power-down current into 0.51 and
+0.78 uA. The chain's slow run
 delays every logic output by 2.7 ns plus a kit buffer, the logic's clock-to-output budget. The wake-up
 weight W read 66.75 stage-2 codes at tt, 62.5 at slow and 69.5 at fast, with calerr low, and no logic
 bit was unknown in either power-down window at any corner.
@@ -79,7 +81,7 @@ Rows of the project's own, from the block budgets and the design reviews:
 | cmp2 offset at the stage-1 input, mean +-3 sigma of 30 samples (open) | +-1 mV | -1.11 to 1.28 | | | extracted | cmp2ofs |
 | stage-2 range margin at 25 % more gain | >= 0 mV | 1.81 | 4.43 | 0.29 | drawn cells extracted | chain |
 | wake-up weight error under reading noise, 20 draws a corner (open) | +-0.25 codes | -0.26 to 0.28 | -0.28 to 0.33 | -0.29 to 0.19 | model from block decks | model |
-| routed logic power in conversion, committed trace | <= 500 uW | 411 | | | routed logic | logic |
+| routed logic power in conversion, committed trace | <= 500 uW | 415 | | | routed logic | logic |
 | routed logic in power-down, clocks running, committed trace | <= 1 uA | 0.785 | | | routed logic | logic |
 
 The remaining rows of the project's own (dither_still, stage2_readback) hold at every corner. The
@@ -156,10 +158,11 @@ make test     # builds everything, routes the logic, runs the measurement tests,
 
 `make` alone lints and synthesises the control logic, builds its d_cosim model and writes the GDS of the
 drawn cells from their Magic scripts. `make sine` runs the coherent sine at typical. CI runs `.ci/run`,
-which calls `make test` and prints its wall and CPU time: on a clean clone of commit 0a467ea, 5980 s
-(100 minutes) of wall time and 504 CPU-minutes on 8 cores, over the 30 minutes and 200 CPU-minutes
-aimed at (pending row ci_cpu). That run failed on the ctrl bench, which commit e91cd11 mends; the
-full run of e91cd11 has not finished yet. Check out under a path in lowercase: ngspice lowercases the path of the
+which calls `make test` and prints its wall and CPU time. On a clean clone of commit eb19dc5 pinned to
+six cores it took 7147 s (119 minutes) of wall time and 404 CPU-minutes, over the 200 CPU-minutes
+aimed at (pending row ci_cpu); its only failure beyond the pending list was the dnl row, from a model
+testbench that this tree has taken back out. The tree as it stands has not been through a whole CI
+run. Check out under a path in lowercase: ngspice lowercases the path of the
 logic's d_cosim model, and the chain stops when it has capitals.
 
 Runs outside CI, whose results are recorded in the design notes:

@@ -184,7 +184,8 @@ logic, not a schematic, whatever their netlist column says.
 ![32-point spectrum of the sine bench](spectrum_sine.png)
 
 The whole converter on transistors at tt (drawn cells extracted) converts 32 coherent samples of a
--1 dBFS, 4.6875 MHz sine after its wake-up, in one run, with no device noise. The title's SNDR counts the
+-1 dBFS, 4.6875 MHz sine after its wake-up, with no device noise. The record is joined from two
+16-sample halves, each after its own wake-up, as the sine bench joins it. The title's SNDR counts the
 Nyquist bin once, as Parseval's relation requires, so it reads slightly above the sine bench's own
 figure for the same codes (row function_tt). Plot made by `python3 doc/plots.py sine RUN` from the
 sine bench's logs of the run named in its title, the same run as the table.

@@ -683,9 +683,9 @@ Each cut was checked by an A/B run against the measured run of the same corner, 
 measured run is the reference.
 
 - **Never more simulations than cores.** `make test` runs the configurations one after another,
-  each with `signoff run -j $(nproc)`, and every bench runs one ngspice at a time: the chain its
-  deck and then the model's decks, the model its six decks in series, resamp its three decks in
-  series. The flow runs on two threads at most, so that the fault's second routing leaves the
+  each with `signoff run -j $(nproc)`, and every bench but the sine runs one ngspice at a time: the
+  chain its deck and then the model's decks, the model its six decks in series, resamp its three
+  decks in series. The flow runs on two threads at most, so that the fault's second routing leaves the
   other cores to signoff. Every job count comes from `nproc`, which follows the CPU affinity.
 - **The chain: one deck a corner.** Held in power-down from reset, released at 250 ns, the DC input
   until period 25 (the settled value from the last four DC codes, 20 to 23 periods after release, as
@@ -699,10 +699,15 @@ measured run is the reference.
   loaded machine. At slow and fast the clean-clone run below gives the same W, first_valid, DC code
   and ramp and model codes as the measured runs, and the transistors' power and pd current within
   0.01 %. The chain no longer prints weight_ramp, the second deck's own weight, which no row judged.
-- **The sine: one deck.** 32 samples after one wake-up, 4742 ns in place of two halves of 3143 ns.
-  The first sixteen samples are the first half's run exactly; the second sixteen now follow them in
-  the same deck rather than an inverted sine after a fresh wake-up.
-  SINEAB
+- **The sine: one deck, tried and taken back.** 32 samples after one wake-up, 4742 ns in place of
+  two 16-sample halves of 3143 ns, saves 14 periods of the converter. In the clean-clone run of
+  commit eb19dc5 all 32 codes equalled those of the two halves in the measured run of commit
+  75bfc62 (905, 161, 808 ... 88, 941, 93, function_tt 58.14 dB both). But signoff starts the sine
+  only after the model's 63 runs, since its row comes after theirs in the locked list, and the one
+  deck then ran 58 minutes, most of it alone, which set that run's wall time at 119 minutes on six
+  cores, against CI's limit of 120. The sine is back to its two halves in parallel, about 40
+  minutes. They are the one place where a bench runs two simulations in one of signoff's slots,
+  and they overlap the last model and offset runs by a few minutes.
 - **resamp on KLU.** Its decks keep the 100 ps step and drop ngspice's SPARSE solver for KLU. The
   chain's 0.5 ns step with device bypass, which the plan named, moved gain_dev_pct at slow from
   +4.74 to +1.84 % and the nonlinearity from 0.63 to 0.42 %, and 0.25 ns without bypass still
@@ -741,4 +746,29 @@ measured run is the reference.
 
 ### Result
 
-RESULT
+`.ci/run` on a clean clone of commit eb19dc5, pinned to six cores (`taskset -c 2-7`, so that
+nproc reads 6), with CI=true and a read-only copy of shared/ beside it, took 7147 s of wall time
+and 23,938 s user plus 312 s system CPU, 404 CPU-minutes. cmp2.toml and resamp.toml signed off;
+bampipe.toml failed on dnl alone (draw 6 at tt, the Verilator build's testbench, notes under Model),
+its other misses all on the pending list, and its four faults were caught (881 s). Against the
+measured commit the CPU fell by about a quarter, less than the cuts promised, because each
+simulation ran slower on the machine that day: the chain decks at 0.6 s a ns, the sine at up to
+0.85 s a ns when it ran alone. By the runs' own file times the benches took (CPU-s, one run a core):
+chain 7462 (2487 a corner), model 3494 (55.5 a run, Verilator), sine 3487, resamp 2671 (890 a
+corner), cmp2ofs 1788, resampofs 1052, cmpofs 674, cdac2 529, cmp2 178, cmp1 135, cdac1 92,
+bootsw 78, the flow, logic and ctrl benches 13; 21,653 in all, and the faults 881 s of wall time.
+
+That run was the one of this round to reach its end. A run of the same commit pinned to two cores
+(`taskset -c 0,1`) was started beside it and stopped after 25 minutes, when its chain decks had
+reached 1.8 us of 4.1 us at 0.67 s a ns; at that pace it needed about 150 minutes. The tree as left
+differs from eb19dc5 in the model (back on Icarus, about 15 CPU-s a run more) and the sine (two
+halves again, 14 periods more), so it takes about 430 CPU-minutes, over twice the 200 aimed at, and
+a 2-core machine could still land nothing. It was not run whole: its model checked against the
+measured run at tt (nominal and six draws, every figure equal) and its sine halves are the code of
+commit 75bfc62. Still open (ci_cpu, model_cpu).
+
+What is left is the converter itself. Three chain decks of 4124 ns and the two sine halves take
+about 55 % of the CPU, at 13.5 time points a ns, 4.4 Newton iterations each and 6 ms of device
+evaluation an iteration, set by the clock and logic edges, not by the step or trtol (trtol 1 against
+7 and itl4 40 moved nothing in a 700 ns stretch; method=gear took 37 % more points). The model's
+66 runs take another fifth, most of it in netlist expansion and the amplifier deck.
