@@ -672,8 +672,8 @@ The faults were not run apart: each is the cost of the row that it reruns.
 | drawn cells | resamp.toml (cmp2.toml not measured) | 28 | 28 | < 1 | DRC, LVS, extraction |
 | ctrl, logic, flow benches | | 6, 6, 5 | 17 | < 1 | Icarus, OpenSTA |
 
-The sum, about 33,000 CPU-s or 550 CPU-minutes, agrees with the CI runs above. Four more costs
-did not show in the table but in those runs: the three configurations started at once, so that
+The sum, about 33,000 CPU-s or 550 CPU-minutes, agrees with the CI runs above. One more cost did
+not show in the table but in those runs: the three configurations started at once, so that
 signoff's runs and the benches' own parallel decks (two in the chain and the sine, three in the
 model, two in resamp) put 13 to 17 processes on 8 cores, which slowed each by 25 to 40 %.
 
