@@ -685,8 +685,9 @@ measured run is the reference.
 - **Never more simulations than cores.** `make test` runs the configurations one after another,
   each with `signoff run -j $(nproc)`, and every bench but the sine runs one ngspice at a time: the
   chain its deck and then the model's decks, the model its six decks in series, resamp its three
-  decks in series. The flow runs on two threads at most, so that the fault's second routing leaves the
-  other cores to signoff. Every job count comes from `nproc`, which follows the CPU affinity.
+  decks in series. The flow runs on two threads at most; signoff gives the fault's second routing
+  one core of its own, where nproc reads 1. Every job count comes from `nproc`, which follows the
+  CPU affinity.
 - **The chain: one deck a corner.** Held in power-down from reset, released at 250 ns, the DC input
   until period 25 (the settled value from the last four DC codes, 20 to 23 periods after release, as
   before), the eight ramp points in periods 26 to 33, pd raised in period 32, and power-down with
