@@ -4,12 +4,14 @@ SHELL := /bin/bash
 BUILD := build
 RTL := rtl/bampipe_ctrl.sv rtl/bampipe_adder.sv rtl/bampipe_clock_gate.sv
 COSIM := $(BUILD)/cosim/bampipe_ctrl_cosim.vvp
+MODEL_SOURCES := model/tb_model.sv model/bampipe_model.sv $(RTL)
+MODEL := $(BUILD)/model/bampipe_model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES := $(shell nproc)
 
-.PHONY: all deps lint synth-check cosim flow logic-trace layout layout-png chain sine step-check crossed noise datasheet pytest test clean
+.PHONY: all deps lint synth-check cosim model flow logic-trace layout layout-png chain sine step-check crossed noise datasheet pytest test clean
 
-all: deps lint synth-check cosim layout
+all: deps lint synth-check cosim model layout
 
 # Python packages the benches and tests import
 deps:
@@ -27,7 +29,19 @@ cosim: $(COSIM)
 $(COSIM): rtl/bampipe_ctrl_cosim.sv $(RTL) | $(BUILD)/cosim
 	iverilog -g2012 -Wall -o $@ rtl/bampipe_ctrl_cosim.sv $(RTL)
 
-$(BUILD)/cosim $(BUILD)/rtl $(BUILD)/layout:
+# the real-number model that benches/model.py runs
+model: $(MODEL)
+
+# -fno-localize: Verilator 5.046 turns the model's seed into a local of each function that calls
+# $dist_normal, so every draw starts again from seed 0. The touch is needed because Verilator skips
+# a build whose sources are unchanged in content and leaves the executable's old date.
+$(MODEL): $(MODEL_SOURCES) | $(BUILD)/model
+	verilator --binary --timing -j $(CORES) -fno-localize --top-module tb_model -Mdir $(BUILD)/model/obj \
+	  -o $(abspath $(MODEL)) $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 \
+	  || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
+	touch $@
+
+$(BUILD)/cosim $(BUILD)/rtl $(BUILD)/layout $(BUILD)/model:
 	mkdir -p $@
 
 # the control logic routed by the kit's stock ORFS on two threads at most (FLOW_CORES to set others), afresh each time

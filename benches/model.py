@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "tb_model.sv", ROOT / "model" / "bampipe_model.sv",
                  ROOT / "rtl" / "bampipe_ctrl.sv", ROOT / "rtl" / "bampipe_adder.sv",
                  ROOT / "rtl" / "bampipe_clock_gate.sv"]
+MODEL_EXECUTABLE = ROOT / "build" / "model" / "bampipe_model"
 
 BOLTZMANN = 1.380649e-23
 
@@ -17,12 +18,12 @@ BOLTZMANN = 1.380649e-23
 SINE_SAMPLES = 4096
 SINE_CYCLES = 1921                 # odd, so every sample of the record is a new phase: 4.69 MHz
 SINE_PEAK_V = 0.8 * 10 ** (-1 / 20)   # -1 dBFS of the +-0.8 V full scale
-DENSITY_PER_LSB = 8                # ramp samples a nominal output LSB
+DENSITY_PER_LSB = 128              # ramp samples a nominal output LSB in each pass (review case D3)
+DENSITY_PASSES = 2                 # passes of the ramp, each shifted half a ramp step from the last
 DENSITY_OVERRANGE = 1.02           # the ramp runs 2 % past both ends of the DAC span
 
 # stage-2 common mode while cmp2 decides (cdac2 deck)
 CMP2_COMMON_MODE = 1.17
-STAGE2_UNITS = 63.5                # switched units a side of cdac2 plus the half-unit dither
 
 # residue amplifier inputs for its gain curve, differential volts
 AMP_LEVELS = [0.0, -0.045, -0.0225, 0.0225, 0.045]
@@ -328,7 +329,7 @@ def stage2_deck(header, netlist, vdd, cycle=AMP_CYCLE_NS):
     12.5 ns after it as on the chip, the held stage-2 difference is read 1.5 ns later and amp
     falls 5 ns after that. The first cycle, at zero, starts from the operating point.
     Small signal: cdac2 with every bit up and the dither at state 0, as in a normal
-    conversion, and the stage-2 difference from each reference."""
+    conversion; each bit and side alone, from a current into its bottom plate."""
     level_points, switch_points = [], ["0 0"]
     amp_points, smp2_points, measures = ["0 0"], [f"0 {vdd}"], []
     for index, level in enumerate(AMP_LEVELS):
@@ -351,6 +352,16 @@ def stage2_deck(header, netlist, vdd, cycle=AMP_CYCLE_NS):
                         f"targ v(xdut.go) val={vdd / 2} fall=1 td={rise:.2f}n\n")
     nodesets = [f".nodeset v(xcdac2.xb{bit}.up_n)={0 if bit else vdd} v(xcdac2.xb{bit}.down_n)={vdd}"
                 for bit in range(7)]
+    injections = [f"iw{side}{bit} 0 xcdac2.b{bit}{side} dc 0 ac 0" for side in "pn" for bit in range(1, 7)]
+    bit_runs = []
+    for side in "pn":
+        sign = "" if side == "p" else "-"
+        for bit in range(1, 7):
+            # one bit a run, as in the cdac1 deck: a current into its bottom plate, the stage-2
+            # difference over that plate's voltage, the other plates on their drivers (review case D4)
+            bit_runs.append(f"alter @iw{side}{bit}[acmag] = 1\nac lin 1 1meg 1meg\n"
+                            f"let w2{side}_{bit} = {sign}real((v(t2p) - v(t2n))/v(xcdac2.b{bit}{side}))\n"
+                            f"print w2{side}_{bit}\nalter @iw{side}{bit}[acmag] = 0\ndestroy all\n")
     ties = [f"stie_up{bit} xcdac2.xb{bit}.up_n {'0' if bit else 'vdd'} small 0 tie\n"
             f"stie_down{bit} xcdac2.xb{bit}.down_n vdd small 0 tie" for bit in range(7)]
     end = len(AMP_LEVELS) * cycle
@@ -359,10 +370,10 @@ vdd vdd 0 {{vdd}}
 vs vs 0 {{vdd}}
 
 * REFERENCES
-* ideal, so that the small-signal run can drive them
-vrefp_src vrefp 0 dc 1.35 ac 0
+* ideal, so that a current into one bottom plate moves no other
+vrefp_src vrefp 0 1.35
 vcm_src vcm 0 0.9
-vrefn_src vrefn 0 dc 0.45 ac 0
+vrefn_src vrefn 0 0.45
 
 * HELD STAGE-1 TOP PLATES
 * 2.9 pF of MIM a side, set through an ideal switch at the start of each cycle
@@ -409,22 +420,19 @@ bsmall small 0 v = 1 - v(mode)
 .model tie sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 {chr(10).join(ties)}
 
+* BIT WEIGHTS
+* a small-signal current into each bottom plate in turn, zero in the transient
+{chr(10).join(injections)}
+
 .save v(topp) v(topn) v(t2p) v(t2n) v(amp) v(xdut.go)
+.save {' '.join(f"v(xcdac2.b{bit}{side})" for side in "pn" for bit in range(1, 7))}
 .control
 tran 20p {end:.1f}n 0 0.25n
 let vin1 = v(topp) - v(topn)
 let vout2 = v(t2p) - v(t2n)
 {''.join(measures)}destroy all
 alter vmode dc = 0
-alter @vrefn_src[acmag] = 1
-alter @vrefp_src[acmag] = 1
-alter @vrefp_src[acphase] = 90
-ac lin 1 1meg 1meg
-let vd = v(t2p) - v(t2n)
-let w2p_sum = real(vd)
-let w2n_sum = -imag(vd)
-print w2p_sum w2n_sum
-.endc
+{''.join(bit_runs)}.endc
 .end
 """
 
@@ -528,13 +536,14 @@ def parameters_from_measures(cdac1, stage1, cmp1, cmp2, stage2, noise_amp, temp_
     p["amp_noise_density"] = noise_amp["inoise_nv"] * 1e-9
     p["amp_noise_v"] = p["amp_noise_density"] / math.sqrt(2 * p["amp_time_s"])
 
+    # each bit and side from its own small-signal run (review case D4); the dither's quarter code
+    # is a quarter of the array's average code
     for side in "pn":
-        unit = stage2[f"w2{side}_sum"] / STAGE2_UNITS
-        if unit <= 0:
-            raise BenchError("cdac2 weight sum is not positive")
         for bit in range(1, 7):
-            p[f"w2{side}_{bit}"] = unit * 2 ** (bit - 1)
-    p["dither_quarter_v"] = p["vref"] * (p["w2p_1"] + p["w2n_1"]) / 4
+            p[f"w2{side}_{bit}"] = stage2[f"w2{side}_{bit}"]
+            if p[f"w2{side}_{bit}"] <= 0:
+                raise BenchError(f"cdac2 weight w2{side}_{bit} is not positive")
+    p["dither_quarter_v"] = stage2_code_v(p) / 4
     missing = [name for name in PARAMETER_NAMES if name not in p]
     if missing:
         raise BenchError("parameters not set: " + ", ".join(missing))
@@ -608,10 +617,16 @@ def amplified(parameters, x):
     return sum(parameters[f"amp_g{power}"] * x ** power for power in range(4))
 
 
+def stage2_code_v(parameters):
+    """Stage-2 difference of one code on average: the six bits of both sides from the reference,
+    over the 63 units that they switch."""
+    return parameters["vref"] * sum(parameters[f"w2{side}_{bit}"] for side in "pn" for bit in range(1, 7)) / 63
+
+
 def true_weight(parameters):
     """Stage-1 step between the forced codes 15 and 16 in stage-2 codes, noise-free and not
     quantised: the weight that the wake-up would read with infinitely many readings."""
-    code = parameters["vref"] * (parameters["w2p_1"] + parameters["w2n_1"])
+    code = stage2_code_v(parameters)
     step = amplified(parameters, stage1_residue(parameters, 15)) - amplified(parameters, stage1_residue(parameters, 16))
     return step / code
 
@@ -622,16 +637,18 @@ def weight_error(noisy, true):
 
 # MODEL RUNS
 
-def compile_model(workdir):
-    vvp = Path(workdir).resolve() / "bampipe_model.vvp"
+def model_executable():
+    """The model that `make model` builds; a missing or stale build fails rather than give old records."""
     missing = [str(source) for source in MODEL_SOURCES if not source.exists()]
     if missing:
         raise BenchError("model sources missing: " + ", ".join(missing))
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(source) for source in MODEL_SOURCES],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
-    return vvp
+    if not MODEL_EXECUTABLE.exists():
+        raise BenchError(f"{MODEL_EXECUTABLE} is missing; run make")
+    built = MODEL_EXECUTABLE.stat().st_mtime
+    newer = [source.name for source in MODEL_SOURCES if source.stat().st_mtime > built]
+    if newer:
+        raise BenchError(f"{MODEL_EXECUTABLE} is older than {', '.join(newer)}; run make")
+    return MODEL_EXECUTABLE
 
 
 def run_model(parameters, workdir, arguments, name):
@@ -639,13 +656,13 @@ def run_model(parameters, workdir, arguments, name):
     workdir = Path(workdir).resolve()
     params = workdir / f"{name}.params"
     write_parameters(parameters, params)
-    vvp = compile_model(workdir)
+    executable = model_executable()
     log = workdir / f"{name}.log"
     with open(log, "w") as out:
-        code = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}"] + arguments,
+        code = subprocess.run([str(executable), f"+params={params}"] + arguments,
                               stdout=out, stderr=subprocess.STDOUT, cwd=workdir).returncode
     text = log.read_text(errors="replace")
-    if code != 0 or "FATAL" in text or "TIMEOUT" in text or "$finish called" not in text:
+    if code != 0 or "%Error" in text or "TIMEOUT" in text or "Verilog $finish" not in text:
         raise BenchError(f"the model run failed; see {log}")
     return parse_model_records(text)
 
@@ -681,7 +698,8 @@ def parse_model_records(text):
 def model_ramp_codes(parameters, levels_volts, workdir, first_period):
     """Codes of the model with its noise off, one for each level of levels_volts (differential
     volts at the input): the model wakes up from reset with the first level held, and takes one
-    level a period from first_period on. Raises BenchError when the model fails or a code is missing."""
+    level a period from first_period on (the chain's ramp periods by default), as the chain's ramp
+    deck does. Raises BenchError when the model fails or a code is missing."""
     workdir = Path(workdir).resolve()
     levels = workdir / "levels.txt"
     levels.write_text("".join(f"{level:.9f}\n" for level in levels_volts))
@@ -771,7 +789,7 @@ def extract_parameters(header, netlist, workdir, corner, vdd, seed):
     cmp1 = read_measures(logs["cmp1"], ["offset_v", "noise_v", "tint"])
     cmp2 = read_measures(logs["cmp2"], ["offset_v", "noise_v", "tint"])
     stage2 = read_measures(logs["stage2"], [f"{name}_{k}" for k in levels for name in ("vi", "vo", "ta")]
-                           + ["w2p_sum", "w2n_sum"])
+                           + [f"w2{side}_{bit}" for side in "pn" for bit in range(1, 7)])
     noise_amp = read_measures(logs["noise_amp"], ["inoise_nv"])
     return parameters_from_measures(cdac1, stage1, cmp1, cmp2, stage2, noise_amp, header_temperature(header),
                                     model_seed(corner, seed))
@@ -787,12 +805,14 @@ def converter_figures(parameters, workdir):
     lsb = 1.8 * parameters["alpha"] / 1024
     half_span = 0.9 * parameters["alpha"] * DENSITY_OVERRANGE
     step = lsb / DENSITY_PER_LSB
-    ramp = math.ceil(2 * half_span / step)
+    ramp_pass = math.ceil(2 * half_span / step)
+    ramp = DENSITY_PASSES * ramp_pass
     codes, weights, ramp_first, readings = run_model(
         parameters, workdir,
         ["+noise=1", f"+seed={int(parameters['seed'])}", "+mode=sine", f"+samples={SINE_SAMPLES}",
          f"+cycles={SINE_CYCLES}", f"+peak={SINE_PEAK_V:.9f}", f"+ramp={ramp}",
-         f"+ramp_start={-half_span:.9f}", f"+ramp_step={step:.12f}"], "converter")
+         f"+ramp_start={-half_span:.9f}", f"+ramp_step={step:.12f}", f"+ramp_pass={ramp_pass}",
+         f"+ramp_shift={step / DENSITY_PASSES:.12f}"], "converter")
     if not weights:
         raise BenchError("the model's wake-up gave no weight")
     if ramp_first is None:
@@ -806,7 +826,20 @@ def converter_figures(parameters, workdir):
     ramp_codes = [codes[index] for index in range(ramp_first, ramp_first + ramp) if index in codes]
     if len(ramp_codes) != ramp:
         raise BenchError(f"the ramp gave {len(ramp_codes)} of {ramp} codes")
-    return record, ramp_codes, weights, readings
+    passes = [ramp_codes[k * ramp_pass:(k + 1) * ramp_pass] for k in range(DENSITY_PASSES)]
+    return record, passes, weights, readings
+
+
+def density_figures(passes):
+    """DNL and INL from the histogram of all passes of the ramp, with the largest difference
+    between the DNL of two passes at any code, in LSB (review case D3)."""
+    if len(passes) < 2:
+        raise BenchError("the ramp needs two passes at least")
+    dnl, inl, counts = code_density([code for codes in passes for code in codes])
+    apart = [code_density(codes)[0] for codes in passes]
+    phase_diff = max(abs(first - second) for one in apart for other in apart
+                     for first, second in zip(one, other))
+    return dnl, inl, counts, phase_diff
 
 
 def bench_environment():
@@ -825,9 +858,9 @@ def main():
         header, netlist, workdir, corner, vdd, seed = bench_environment()
         parameters = extract_parameters(header, netlist, workdir, corner, vdd, seed)
         write_parameters(parameters, workdir / "model.params")
-        record, ramp_codes, weights, readings = converter_figures(parameters, workdir)
+        record, passes, weights, readings = converter_figures(parameters, workdir)
         sndr = sndr_db(record, SINE_CYCLES)
-        dnl, inl, counts = code_density(ramp_codes)
+        dnl, inl, counts, phase_diff = density_figures(passes)
         noisy = weights[-1][0]
         true = true_weight(parameters)
         (workdir / "sine_codes.txt").write_text("".join(f"{code}\n" for code in record))
@@ -841,6 +874,7 @@ def main():
     print(f"sndr_db = {sndr:.3f}")
     print(f"dnl_lsb = {worst(dnl):.4f}")
     print(f"inl_lsb = {worst(inl):.4f}")
+    print(f"dnl_phase_diff_lsb = {phase_diff:.4f}")
     print(f"weight = {noisy:.4f}")
     print(f"weight_true = {true:.4f}")
     print(f"weight_error_codes = {weight_error(noisy, true):.4f}")
@@ -853,7 +887,7 @@ def main():
     print(f"cmp1_offset_mv = {1e3 * parameters['cmp1_offset_v']:.4f}")
     print(f"cmp2_offset_mv = {1e3 * parameters['cmp2_offset_v']:.4f}")
     # reading noise in stage-2 codes rms: the calibration short, the amplifier, cmp2 (review case C9)
-    code = parameters["vref"] * (parameters["w2p_1"] + parameters["w2n_1"])
+    code = stage2_code_v(parameters)
     gain = parameters["amp_g1"]
     reading = math.sqrt((gain * parameters["sample_noise_v"]) ** 2 + (gain * parameters["amp_noise_v"]) ** 2
                         + parameters["cmp2_noise_v"] ** 2) / code

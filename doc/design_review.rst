@@ -192,13 +192,19 @@ part is not built yet stands in signoff/pending until that part lands.
    * - D3
      - DNL is read in eighths of an LSB, with 0.05 LSB of margin
      - serious
-     - open: transitions resolved to 1/64 LSB on the model
-     - pending row review_d3
+     - the model's ramp in two passes of 128 samples an LSB, half a step apart, DNL from both
+       (1/256 LSB); the row dnl now misses in one draw at tt (0.826 LSB, a boundary code four
+       stage-2 codes wide), pending row dnl
+     - pytest: a code 1.87 LSB wide reads 0.87 +- 0.03 at eight ramp phases; own row
+       dnl_resolution, the passes within 0.016 LSB in all 60 draws (`signoff sim` of the model at
+       each corner, design notes, Model)
    * - D4
      - cdac2 mismatch is left out of the DNL draws
      - moderate
-     - open: each cdac2 bit and side from its own small-signal run
-     - pending row review_d4
+     - each cdac2 bit and side from its own small-signal run in the amplifier deck, as cdac1; one
+       stage-2 code is the bits' average
+     - pytest with unequal bits and sides; the 60 draws carry cdac2's mismatch (design notes,
+       Model)
    * - D5
      - The model's W is 3 to 7 % above the chain's
      - serious
@@ -207,8 +213,9 @@ part is not built yet stands in signoff/pending until that part lands.
    * - D6
      - The model's parameter mapping is untested
      - moderate
-     - open: a fixture of unequal values asserted against each source figure
-     - pending row review_d6
+     - a fixture of unequal values asserted against each source figure
+     - pytest; the dither quarter halved, cmp1 taken from cmp2 and alpha from the first held point,
+       each made on a copy, each failed it
    * - D7
      - The routed logic takes 411 uW, 56 % of the macro's power
      - serious

@@ -6,14 +6,15 @@ module tb_model;
   // TIMING
   // as in benches/chain.py: c0 of period 0 rises at 101.05 ns; clk_samp is high from the
   // clk_bit falling edge in c15 to the one in c3, whose instant is the sample
-  localparam real FIRST_C0_NS  = 101.05;
-  localparam real BIT_NS       = 6.25;
-  localparam real PERIOD_NS    = 100.0;
-  localparam real SAMP_HIGH_NS = 25.0;
-  localparam real RESET_END_NS = 40.0;
-  localparam real PI           = 3.14159265358979;
+  localparam real FIRST_C0_NS    = 101.05;
+  localparam real BIT_NS         = 6.25;
+  localparam real PERIOD_NS      = 100.0;
+  localparam real SAMP_HIGH_NS   = 25.0;
+  localparam real RESET_START_NS = 0.5;
+  localparam real RESET_END_NS   = 40.0;
+  localparam real PI             = 3.14159265358979;
 
-  logic       clk_bit = 1'b0, clk_samp = 1'b0, rst_n = 1'b0, pd = 1'b0;
+  logic       clk_bit = 1'b0, clk_samp = 1'b0, rst_n = 1'b1, pd = 1'b0;
   logic [9:0] dout;
   logic       dvalid, calerr;
 
@@ -42,15 +43,30 @@ module tb_model;
     end
   end
 
-  initial #(RESET_END_NS) rst_n = 1'b1;
+  // The control's flops reset on the falling edge of rst_n, and a level held from time 0 has no
+  // edge, so rst_n falls just after time 0. The noise is held off through the reset, because
+  // Icarus sees cal fall from X there and would take a draw that Verilator does not.
+  int noise_setting;
+
+  initial begin
+    #(RESET_START_NS);
+    noise_setting  = model.noise_on;
+    model.noise_on = 0;
+    rst_n          = 1'b0;
+    #(RESET_END_NS - RESET_START_NS);
+    rst_n          = 1'b1;
+    model.noise_on = noise_setting;
+  end
 
   // STIMULUS
   // +mode=sine: +samples=N sine codes (+cycles, +peak), then +ramp=N density codes with the
-  // noise off, rising from +ramp_start by +ramp_step a sample; +mode=levels: one level of
-  // +levels=FILE a period from +first_period on, the first held before it
+  // noise off, in passes of +ramp_pass samples: each pass rises from +ramp_start by +ramp_step a
+  // sample, and each starts +ramp_shift above the one before it, so that the passes sample the
+  // transfer at other phases; +mode=levels: one level of +levels=FILE a period from
+  // +first_period on, the first held before it
   string mode;
-  int    sine_samples, sine_cycles, ramp_samples, first_period;
-  real   peak, ramp_start, ramp_step;
+  int    sine_samples, sine_cycles, ramp_samples, ramp_pass, first_period;
+  real   peak, ramp_start, ramp_step, ramp_shift;
   real   levels[$];
   int    samples_taken = 0;         // sampling instants so far
   int    ramp_first = -1;           // sample index of the first ramp sample
@@ -64,7 +80,10 @@ module tb_model;
       if (position >= levels.size()) position = levels.size() - 1;
       return levels[position];
     end
-    if (ramp_first >= 0 && index >= ramp_first) return ramp_start + (index - ramp_first) * ramp_step;
+    if (ramp_first >= 0 && index >= ramp_first) begin
+      position = index - ramp_first;
+      return ramp_start + (position % ramp_pass) * ramp_step + (position / ramp_pass) * ramp_shift;
+    end
     return peak * $sin(2.0 * PI * sine_cycles * index / sine_samples);
   endfunction
 
@@ -76,8 +95,10 @@ module tb_model;
     if (mode == "sine") begin
       if (!$value$plusargs("samples=%d", sine_samples) || !$value$plusargs("cycles=%d", sine_cycles)
           || !$value$plusargs("peak=%f", peak) || !$value$plusargs("ramp=%d", ramp_samples)
-          || !$value$plusargs("ramp_start=%f", ramp_start) || !$value$plusargs("ramp_step=%f", ramp_step))
-        $fatal(1, "tb_model: +samples, +cycles, +peak, +ramp, +ramp_start and +ramp_step are needed");
+          || !$value$plusargs("ramp_start=%f", ramp_start) || !$value$plusargs("ramp_step=%f", ramp_step)
+          || !$value$plusargs("ramp_pass=%d", ramp_pass) || !$value$plusargs("ramp_shift=%f", ramp_shift))
+        $fatal(1, "tb_model: +samples, +cycles, +peak, +ramp, +ramp_start, +ramp_step, +ramp_pass and +ramp_shift are needed");
+      if (ramp_pass <= 0) $fatal(1, "tb_model: +ramp_pass must be positive");
     end else if (mode == "levels") begin
       if (!$value$plusargs("levels=%s", file_name) || !$value$plusargs("first_period=%d", first_period))
         $fatal(1, "tb_model: +levels=FILE and +first_period=N are needed");
@@ -112,7 +133,8 @@ module tb_model;
       int index;
       index = sample_of($realtime);
       $display("CODE %0d %0d %0d", index, dout, calerr);
-      $display("STAGES %0d %0d %0d", index, model.ctrl.code1, model.ctrl.code2);
+      // the stage codes only where a few levels are converted, to keep the ramp's log short
+      if (mode == "levels") $display("STAGES %0d %0d %0d", index, model.ctrl.code1, model.ctrl.code2);
       if (mode == "sine") begin
         if (ramp_first < 0) begin
           sine_codes++;

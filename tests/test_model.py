@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -100,6 +101,7 @@ def ideal_parameters(gain=9.0, cubic=0.0):
     unit2 = 0.008
     for bit in range(1, 7):
         p[f"w2p_{bit}"] = p[f"w2n_{bit}"] = unit2 * 2 ** (bit - 1)
+    p["dither_quarter_v"] = 0.45 * 2 * unit2 / 4
     return p
 
 
@@ -284,7 +286,9 @@ def deck_measures(gain=9.0):
     stage2 = {f"vi_{k}": level for k, level in enumerate(levels)}
     stage2.update({f"vo_{k}": gain * level for k, level in enumerate(levels)})
     stage2.update({f"ta_{k}": 5.8e-9 for k in range(len(levels))})
-    stage2.update({"w2p_sum": 0.4975, "w2n_sum": 0.4985})
+    # unequal bits: each side's bits sum to other than its array, and p differs from n
+    stage2.update({f"w2p_{bit}": 0.00780 * 2 ** (bit - 1) * (1 + 0.01 * bit) for bit in range(1, 7)})
+    stage2.update({f"w2n_{bit}": 0.00790 * 2 ** (bit - 1) * (1 - 0.02 * bit) for bit in range(1, 7)})
     return cdac1, stage1_measures(scales=(0.99, 0.99, 0.99)), comparator, comparator, stage2, {"inoise_nv": 5.44}
 
 
@@ -293,7 +297,15 @@ def test_parameters_from_the_deck_measures():
     assert p["amp_g1"] == pytest.approx(9.0)
     assert p["sample_noise_v"] == pytest.approx(math.sqrt(2 * model.BOLTZMANN * 300.15 / 3.06e-12))
     assert p["amp_noise_v"] == pytest.approx(5.44e-9 / math.sqrt(2 * 5.8e-9))
-    assert p["w2p_6"] == pytest.approx(32 * 0.4975 / 63.5)
+    assert p["w2p_6"] == pytest.approx(0.00780 * 32 * 1.06)
+    assert p["w2n_6"] == pytest.approx(0.00790 * 32 * 0.88)
+    assert p["w2p_1"] == pytest.approx(0.00780 * 1.01)
+    assert p["w2n_3"] == pytest.approx(0.00790 * 4 * 0.94)
+    # the dither's quarter code from the bits' average code, not from bit 1
+    bits = sum(0.00780 * 2 ** (bit - 1) * (1 + 0.01 * bit) + 0.00790 * 2 ** (bit - 1) * (1 - 0.02 * bit)
+               for bit in range(1, 7))
+    assert p["dither_quarter_v"] == pytest.approx(0.45 * bits / 63 / 4)
+    assert model.stage2_code_v(p) == pytest.approx(0.45 * bits / 63)
     assert p["alpha"] == pytest.approx(0.0296 * 31 * 32 / 31 * 0.99)
     assert p["stage1_scale_1"] == pytest.approx(0.99)
     assert p["stage1_held_2"] == pytest.approx(0.8)
@@ -334,3 +346,172 @@ def test_comparator_deck_times_the_first_latch_node_to_fall():
     deck = model.comparator_deck("header.spice", "cells.spice", "cmp1", 0.9)
     assert "min(v(xtime.la), v(xtime.lb))" in deck
     assert "targ v(latch_low)" in deck
+
+
+# MODEL EXECUTABLE
+
+def model_in(tmp_path, monkeypatch, source_age_s):
+    source = tmp_path / "tb_model.sv"
+    source.write_text("module tb_model; endmodule\n")
+    executable = tmp_path / "bampipe_model"
+    executable.write_text("")
+    built = executable.stat().st_mtime
+    os.utime(source, (built + source_age_s, built + source_age_s))
+    monkeypatch.setattr(model, "MODEL_SOURCES", [source])
+    monkeypatch.setattr(model, "MODEL_EXECUTABLE", executable)
+    return executable
+
+
+def test_a_built_model_is_taken(tmp_path, monkeypatch):
+    executable = model_in(tmp_path, monkeypatch, -10)
+    assert model.model_executable() == executable
+
+
+def test_a_missing_model_fails(tmp_path, monkeypatch):
+    model_in(tmp_path, monkeypatch, -10).unlink()
+    with pytest.raises(BenchError, match="run make"):
+        model.model_executable()
+    with pytest.raises(BenchError, match="run make"):
+        model.run_model(full_parameters(), tmp_path, ["+noise=0"], "missing")
+
+
+def test_a_model_older_than_a_source_fails(tmp_path, monkeypatch):
+    model_in(tmp_path, monkeypatch, 10)
+    with pytest.raises(BenchError, match="older than tb_model.sv; run make"):
+        model.model_executable()
+
+
+def built_model_parameters():
+    p = ideal_parameters()
+    p.update({"temp_k": 300.15, "c1_top_f": 3e-12, "alpha": 0.93, "seed": 1.0, "amp_noise_density": 0.0,
+              "amp_time_s": 6e-9, "dither_quarter_v": 0.25 * 0.45 * 2 * 0.008})
+    for name in ("cmp1_offset_v", "cmp1_noise_v", "sample_noise_v", "amp_noise_v", "cmp2_offset_v", "cmp2_noise_v"):
+        p[name] = 0.0
+    return p
+
+
+def test_the_built_model_gives_rising_codes(tmp_path):
+    # the real executable of `make model`, so that pytest fails when it is missing
+    codes = model.model_ramp_codes(built_model_parameters(), [-0.6, -0.2, 0.0, 0.2, 0.6], tmp_path, 14)
+    assert all(0 < code < 1023 for code in codes)
+    assert codes == sorted(codes) and len(set(codes)) == len(codes)
+    assert abs(codes[2] - 511.5) < 2
+
+
+# DNL RESOLVED TO 1/64 LSB (review case D3)
+
+def wide_code_transfer(level, wide=500, width=1.87):
+    """An ideal 10-bit transfer in LSB of input, code c from c to c+1, except that code `wide` is
+    `width` LSB wide and its two neighbours are each narrowed by half the excess, so that the
+    average width stays one LSB."""
+    half = (width - 1.0) / 2
+    if wide - 1 <= level < wide - half:
+        return wide - 1
+    if wide - half <= level < wide + 1 + half:
+        return wide
+    if wide + 1 + half <= level < wide + 2:
+        return wide + 1
+    return min(1023, max(0, math.floor(level)))
+
+
+def ramp_passes(transfer, phase):
+    """The bench's ramp: DENSITY_PASSES passes at DENSITY_PER_LSB samples an LSB, 2 % past both ends,
+    each pass shifted half a step; `phase` moves the whole ramp by a part of a step."""
+    step = 1.0 / model.DENSITY_PER_LSB
+    start = -0.02 * 1024 + phase * step
+    count = math.ceil(1.04 * 1024 / step)
+    return [[transfer(start + k * step + p * step / model.DENSITY_PASSES) for k in range(count)]
+            for p in range(model.DENSITY_PASSES)]
+
+
+@pytest.mark.parametrize("phase", [k / 8 for k in range(8)])
+def test_a_code_187_lsb_wide_reads_087_at_every_ramp_phase(phase):
+    dnl, _, _, apart = model.density_figures(ramp_passes(wide_code_transfer, phase))
+    assert dnl[500 - 1] == pytest.approx(0.87, abs=0.03)
+    assert model.worst(dnl) == pytest.approx(0.87, abs=0.03)
+    assert apart <= 0.03
+
+
+def test_the_passes_agree_on_an_ideal_transfer():
+    dnl, _, _, apart = model.density_figures(ramp_passes(lambda level: min(1023, max(0, math.floor(level))), 0.3))
+    assert abs(model.worst(dnl)) < 0.02
+    assert apart <= 0.02
+
+
+def test_a_pass_that_differs_is_seen():
+    passes = ramp_passes(wide_code_transfer, 0.0)
+    other = ramp_passes(lambda level: min(1023, max(0, math.floor(level))), 0.0)
+    _, _, _, apart = model.density_figures([passes[0], other[1]])
+    assert apart == pytest.approx(0.87, abs=0.03)
+
+
+def test_density_needs_two_passes():
+    with pytest.raises(BenchError):
+        model.density_figures([[0, 1, 2, 1023]])
+
+
+def test_stage2_deck_solves_each_bit_alone():
+    deck = model.stage2_deck("header.spice", "cells.spice", 1.8)
+    for side in "pn":
+        for bit in range(1, 7):
+            assert f"iw{side}{bit} 0 xcdac2.b{bit}{side} dc 0 ac 0" in deck
+            assert f"alter @iw{side}{bit}[acmag] = 1" in deck
+    assert "let w2n_3 = -real((v(t2p) - v(t2n))/v(xcdac2.b3n))" in deck
+    assert "let w2p_3 = real((v(t2p) - v(t2n))/v(xcdac2.b3p))" in deck
+    # the references carry no small signal
+    assert "vrefp_src vrefp 0 1.35\n" in deck and "acmag" not in deck.split("alter @iw")[0]
+
+
+def test_a_non_positive_cdac2_bit_fails():
+    measures = list(deck_measures())
+    measures[4] = dict(measures[4], w2n_4=-0.01)
+    with pytest.raises(BenchError, match="w2n_4"):
+        model.parameters_from_measures(*measures, 27.0, 1001)
+
+
+def test_true_weight_takes_the_average_code():
+    # a bit twice its weight: the average code grows by one unit in 126 on both sides
+    p = ideal_parameters()
+    other = dict(p, w2p_6=2 * p["w2p_6"])
+    assert model.true_weight(other) == pytest.approx(model.true_weight(p) * 126 / (126 + 32))
+
+
+# A FIXTURE OF UNEQUAL VALUES (review case D6)
+# Every block gives a value of its own, so that a parameter taken from the wrong measure, or scaled
+# by a slip, reads a value that no other mapping gives.
+
+def unequal_measures():
+    cdac1, _, _, _, stage2, noise_amp = deck_measures()
+    cdac1 = dict(cdac1)
+    cdac1.update({f"w1{side}_{bit}": (0.0296 if side == "p" else 0.0301) * 2 ** bit * (1 + 0.003 * bit)
+                  for side in "pn" for bit in range(5)})
+    stage1 = stage1_measures(scales=(0.985, 0.993, 0.998), held=(0.0, 0.4, 0.8))
+    cmp1 = {"offset_v": -1.3e-3, "noise_v": 3.1e-4, "tint": 2.2e-10}
+    cmp2 = {"offset_v": 0.7e-3, "noise_v": 2.3e-4, "tint": 2.9e-10}
+    return cdac1, stage1, cmp1, cmp2, stage2, noise_amp
+
+
+def test_each_comparator_keeps_its_own_parameters():
+    p = model.parameters_from_measures(*unequal_measures(), 27.0, 1001)
+    assert p["cmp1_offset_v"] == pytest.approx(-1.3e-3)
+    assert p["cmp1_noise_v"] == pytest.approx(3.1e-4)
+    assert p["cmp2_offset_v"] == pytest.approx(0.7e-3)
+    assert p["cmp2_noise_v"] == pytest.approx(2.3e-4)
+
+
+def test_alpha_takes_the_scale_at_the_largest_held_input():
+    cdac1, stage1, *_ = unequal_measures()
+    p = model.parameters_from_measures(*unequal_measures(), 27.0, 1001)
+    switched = sum(cdac1[f"w1{side}_{bit}"] for side in "pn" for bit in range(5)) / 2
+    assert p["alpha"] == pytest.approx(switched * 32 / 31 * 0.998, rel=1e-9)
+    assert p["stage1_scale_0"] == pytest.approx(0.985)
+    assert p["stage1_held_1"] == pytest.approx(0.4)
+
+
+def test_the_dither_quarter_is_a_quarter_code():
+    p = model.parameters_from_measures(*unequal_measures(), 27.0, 1001)
+    code = 0.45 * sum(p[f"w2{side}_{bit}"] for side in "pn" for bit in range(1, 7)) / 63
+    assert p["dither_quarter_v"] == pytest.approx(code / 4, rel=1e-9)
+    # each stage-2 bit keeps the value of its own run
+    _, _, _, _, stage2, _ = unequal_measures()
+    assert all(p[f"w2{side}_{bit}"] == stage2[f"w2{side}_{bit}"] for side in "pn" for bit in range(1, 7))

@@ -516,7 +516,72 @@ The first column is the run without mismatch.
   55.86 dB at tt. The weight's reading noise and its quarter-code quantisation (row weight_error)
   thus decide the DNL row by the draw of the noise, not by the design's margin. The Verilator build
   and the reset were taken back out, so that the model bench runs as before, and the finding is
-  listed in signoff/pending (model_reset) beside review case D3.
+  listed in signoff/pending (model_reset) beside review case D3. The round after keeps the mended
+  reset and the Verilator build (below).
+
+### Verilator, the mended reset, DNL read to 1/256 LSB and cdac2's own bits
+
+- **The model is built by Verilator with its reset mended.** The testbench of the round before held
+  rst_n low from time 0, so the control's reset fired only through Icarus's X edges and the wake-up
+  ran two periods short (above). That testbench was kept because the mended one made a tt draw miss
+  DNL; a known fault in a bench is not a reason to keep it, so the mended reset and the Verilator
+  build (`make model`) are back, and the dnl row is on the pending list with the figures below. The
+  run that Verilator makes, with a ramp 32 times longer than before, takes 4.6 CPU-seconds and its
+  records 0.4 s to read, against Icarus's 11 to 24 for the short ramp.
+- **DNL is read to 1/256 LSB (review case D3).** The ramp runs in two passes of 128 samples a
+  nominal LSB, the second shifted half a step, and DNL comes from the histogram of both. The bench
+  prints the largest difference between the two passes' DNL at any code (dnl_phase_diff_lsb), an own
+  row at 0.03 LSB. At 64 samples a pass it read 0.031 in one draw at tt, one code taking two samples
+  more in one pass than in the other; at 128 it reads 0.008 to 0.016 in all 60 draws. A pytest hands the density a transfer with one code 1.87 LSB
+  wide at eight ramp phases and reads 0.87 +- 0.03 at each. In the draws of the Verilator build at
+  8 samples an LSB, draw 6 at tt read 0.876 LSB; read to 1/256, with cdac2 as before, it is 0.818.
+- **cdac2's bits come from their own runs (review case D4).** The amplifier deck ends with twelve
+  small-signal runs, a current into one bottom plate a run, the stage-2 difference over that plate's
+  voltage, as the cdac1 deck does, in place of one run from the references whose sum was shared out
+  as 63.5 equal units. The two disagreed by 1.0 % at tt: the bits' own runs give 7.906e-3 for bit 1
+  on the p side, the shared sum 7.827e-3. One stage-2 code in the model's weight and in the true
+  weight is now the bits' average over the 63 units they switch, and the dither's quarter code a
+  quarter of that. The model's W at tt fell from 69.25 to 69.0 codes (the chain reads 66.75). With
+  these weights the model's noise-free ramp equals the one before at tt and moves by 1 LSB in one
+  code at slow (713 to 712) and at fast (986 to 987), and it stays within 1 LSB of the chain's
+  transistor ramp at each corner (model_agree: `extract_parameters` and `model_ramp_codes` of this
+  tree on the header and netlist of the chain's runs of commit eb19dc5, whose cells this tree
+  keeps).
+- **A test fixture of unequal values (review case D6).** Every block of the fixture gives its own
+  values: the two comparators differ, the stage-1 scales differ at each held input, each cdac2 bit
+  and side has its own weight. Three slips were each made on a copy of the bench and each failed
+  the tests: the dither quarter divided by 2, cmp1's parameters taken from cmp2, and alpha from the
+  scale at the first held input in place of the last.
+
+`signoff sim signoff/bampipe.toml model --corner X` at each corner on this tree (Verilator build,
+cells as in commit eb19dc5, nominal run and 20 draws):
+
+| corner | sndr_db | dnl_lsb, 20 draws | weight_error_codes, 20 draws | outside +-0.25 | dnl_phase_diff_lsb |
+|---|---|---|---|---|---|
+| tt | 55.93 | +0.40 to +0.83 | -0.43 to +0.42 | 5 | 0.008 to 0.016 |
+| slow | 55.75 | -0.50 to +0.63 | -0.23 to +0.41 | 5 | 0.008 to 0.016 |
+| fast | 55.92 | +0.31 to +0.68 | -0.34 to +0.31 | 3 | 0.008 to 0.016 |
+
+- **Draw 12 at tt misses DNL at 0.826 LSB, and not from its weight.** Its weight error is -0.20
+  codes. Its eight widest codes are all stage-1 boundary codes (multiples of 32), +0.80 to +0.83
+  LSB, and its narrowest, -0.12 LSB, sit half way between boundaries. One stage-2 code is 32/W =
+  0.46 output LSB, so an inner code is two or three stage-2 codes wide (about -0.07 or +0.39 LSB), while
+  a boundary code gathers the last codes of one segment and the first of the next, up to four (+0.85
+  LSB) as the amplifier's and comparators' offsets move the stage-1 cut against the stage-2 grid.
+  The weight error moves each boundary by 32e/W, 0.09 LSB for 0.2 codes. A dither in normal
+  conversions, subtracted in the combination, would move the stage-2 grid in quarter codes from
+  one conversion to the next and spread a boundary's width over four grids; that is a change to
+  the control logic, its flow and its bench, and is not tried yet (pending row dnl).
+- **The weight error spread wider with cdac2's mismatch**, from -0.27 to +0.30 codes at tt to -0.43
+  to +0.42. W is read between the codes near 98 and 29 of the stage-2 array, and a draw's bit
+  mismatch makes the code size there differ from the bits' average, which the true weight uses.
+  The row stays open (C15).
+- **CPU of a run.** Three runs (nominal and two draws at tt) took 173 s of wall time on one core
+  with nothing beside them, 58 CPU-seconds a run: the amplifier deck 32.4 s, cdac1 7.7, the
+  stage-1 deck 3.1, cmp1 1.2, cmp2 1.8, the amplifier's noise 0.7, Verilator 4.6 and signoff's
+  and the bench's own work the rest (each deck and the Verilator run timed alone on the same
+  machine). The same
+  amplifier deck timed 24.7 s in an earlier round, so the machine was slower that day.
 
 ## Crossed corners
 
@@ -773,3 +838,31 @@ about 55 % of the CPU, at 13.5 time points a ns, 4.4 Newton iterations each and 
 evaluation an iteration, set by the clock and logic edges, not by the step or trtol (trtol 1 against
 7 and itl4 40 moved nothing in a 700 ns stretch; method=gear took 37 % more points). The model's
 66 runs take another fifth, most of it in netlist expansion and the amplifier deck.
+
+### Where the rest goes: netlist expansion and the floor
+
+- **Netlist expansion grows faster than the device count.** Each of the kit's MOSFETs is a
+  subcircuit whose binned models (48 for nfet_01v8) take their sheet resistance from the
+  instance's width and finger count, so every instance carries its own copy of every bin. A deck of
+  the kit header and N nfet_01v8 instances with a resistor each, run for 1 ns, took 1.2
+  CPU-seconds at N = 100, 4.0 at 400 and 60.7 at 1600, nearly the square of N at the top, as a
+  search of each instance's bin among all the copies would give (string comparison is the largest
+  single function in a profile of the chain deck). The chain deck, 1197 MOSFETs with the kit buffers, spends 47 CPU-seconds
+  before its first time point (the deck run to 1 ns), and the model's amplifier deck, 637 MOSFETs
+  and 145 MIM capacitors, 14 of its 32. The header is signoff's, so this stays. It is why a deck of
+  one block costs more than its share of devices, and why merging the model's decks into one
+  would cost more, not less.
+- **The transient itself.** In a 100 ns stretch of normal conversion the chain deck took 1231 time
+  points, 12.3 a ns: 220 of them in the 250 ps after the 16 clk_bit rising edges and 273 after the
+  falling edges, where the comparators regenerate and the logic's outputs move through the kit
+  buffers, with the smallest step 2.3 ps and the median 39 ps (development run at tt on the deck of
+  commit eb19dc5 with a sine input). Between the edges the step is long. No option bounds it.
+- **The floor of this set of benches.** Three chain decks of 4124 ns at about 0.5 CPU-seconds a ns
+  alone take some 100 CPU-minutes, the sine's 32 samples at least 40 with one wake-up, and 66 model
+  runs of 58 CPU-seconds 64: about 200 CPU-minutes before resamp (about 45), the mismatch rows
+  (about 60), the faults, the two routings and the block decks. With every row, corner, sample
+  count and fault kept, these benches cannot bring CI down to 200 CPU-minutes. Candidates not
+  taken, each worth under 5 % of the whole: releasing the chain a period earlier and shortening its
+  settled-code and power windows (about 400 ns of 4124, with power figures that would move), the
+  resamp reference deck run once rather than at each corner (identical at each, but shared between
+  runs), and a regula-falsi search in cmp2ofs in place of its nine bisection steps.
