@@ -18,7 +18,7 @@ BOLTZMANN = 1.380649e-23
 SINE_SAMPLES = 4096
 SINE_CYCLES = 1921                 # odd, so every sample of the record is a new phase: 4.69 MHz
 SINE_PEAK_V = 0.8 * 10 ** (-1 / 20)   # -1 dBFS of the +-0.8 V full scale
-DENSITY_PER_LSB = 128              # ramp samples a nominal output LSB in each pass (review case D3)
+DENSITY_PER_LSB = 512              # ramp samples a nominal output LSB in each pass (review case D3)
 DENSITY_PASSES = 2                 # passes of the ramp, each shifted half a ramp step from the last
 DENSITY_OVERRANGE = 1.02           # the ramp runs 2 % past both ends of the DAC span
 
@@ -668,6 +668,8 @@ def run_model(parameters, workdir, arguments, name):
 
 
 def parse_model_records(text):
+    """CODE, WEIGHT, RAMP and READING records of a model run; DENSITY records are read by
+    parse_density."""
     codes, weights, ramp_first, readings = {}, [], None, []
     for line in text.splitlines():
         fields = line.split()
@@ -695,16 +697,40 @@ def parse_model_records(text):
     return codes, weights, ramp_first, readings
 
 
-def model_ramp_codes(parameters, levels_volts, workdir, first_period):
+def parse_density(text, passes):
+    """The ramp's histogram of each pass from the DENSITY records: a list of 1024 counts a pass."""
+    histograms = [[0] * 1024 for _ in range(passes)]
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "DENSITY":
+            continue
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            ramp_pass, code, count = (int(field) for field in fields[1:])
+            if not (0 <= ramp_pass < passes and 0 <= code < 1024 and count > 0):
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"garbled model record: {line!r}") from None
+        if histograms[ramp_pass][code]:
+            raise BenchError(f"code {code} of pass {ramp_pass} given twice")
+        histograms[ramp_pass][code] = count
+    return histograms
+
+
+def model_ramp_codes(parameters, levels_volts, workdir, first_period, release_ns=None):
     """Codes of the model with its noise off, one for each level of levels_volts (differential
     volts at the input): the model wakes up from reset with the first level held, and takes one
-    level a period from first_period on (the chain's ramp periods by default), as the chain's ramp
-    deck does. Raises BenchError when the model fails or a code is missing."""
+    level a period from first_period on, as the chain's deck does; with release_ns it is held in
+    power-down until then, as the chain's deck is, so that its conversions and their dither
+    states fall on the chain's periods. Raises BenchError when the model fails or a code is missing."""
     workdir = Path(workdir).resolve()
     levels = workdir / "levels.txt"
     levels.write_text("".join(f"{level:.9f}\n" for level in levels_volts))
-    codes, _, _, _ = run_model(parameters, workdir, ["+noise=0", "+seed=1", "+mode=levels", f"+levels={levels}",
-                                                    f"+first_period={first_period}"], "levels")
+    arguments = ["+noise=0", "+seed=1", "+mode=levels", f"+levels={levels}", f"+first_period={first_period}"]
+    if release_ns is not None:
+        arguments.append(f"+release={release_ns:.3f}")
+    codes, _, _, _ = run_model(parameters, workdir, arguments, "levels")
     wanted = range(first_period, first_period + len(levels_volts))
     missing = [period for period in wanted if period not in codes]
     if missing:
@@ -715,13 +741,19 @@ def model_ramp_codes(parameters, levels_volts, workdir, first_period):
 # FIGURES
 
 def code_density(codes, lowest=0, highest=1023):
-    """DNL and INL of each inner code (lowest+1 .. highest-1) from a ramp's code histogram, in LSB.
+    """DNL and INL of each inner code (lowest+1 .. highest-1) from a ramp's codes, in LSB.
     INL is the running sum of the DNL, from the end-point line."""
     counts = [0] * (highest - lowest + 1)
     for code in codes:
         if not lowest <= code <= highest:
             raise BenchError(f"code {code} outside {lowest}..{highest}")
         counts[code - lowest] += 1
+    return density_from_counts(counts)
+
+
+def density_from_counts(counts):
+    """DNL and INL of each inner code from a ramp's histogram (a count for every code)."""
+    counts = list(counts)
     inner = counts[1:-1]
     if counts[0] == 0 or counts[-1] == 0:
         raise BenchError("the ramp does not reach both end codes")
@@ -771,7 +803,7 @@ def extract_parameters(header, netlist, workdir, corner, vdd, seed):
 
         parameters = extract_parameters(header, netlist, workdir / "model", corner, vdd, seed)
         codes = model_ramp_codes(parameters, [ramp_level(i) for i in range(RAMP_POINTS)],
-                                 workdir / "model")
+                                 workdir / "model", RAMP_FIRST_PERIOD, WAKE_RELEASE_NS)
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -823,20 +855,22 @@ def converter_figures(parameters, workdir):
     record = [codes.get(index) for index in range(start, start + SINE_SAMPLES)]
     if None in record:
         raise BenchError("the sine record has a gap")
-    ramp_codes = [codes[index] for index in range(ramp_first, ramp_first + ramp) if index in codes]
-    if len(ramp_codes) != ramp:
-        raise BenchError(f"the ramp gave {len(ramp_codes)} of {ramp} codes")
-    passes = [ramp_codes[k * ramp_pass:(k + 1) * ramp_pass] for k in range(DENSITY_PASSES)]
-    return record, passes, weights, readings
+    histograms = parse_density((Path(workdir) / "converter.log").read_text(errors="replace"), DENSITY_PASSES)
+    for index, counts in enumerate(histograms):
+        if sum(counts) != ramp_pass:
+            raise BenchError(f"ramp pass {index} gave {sum(counts)} of {ramp_pass} codes")
+    return record, histograms, weights, readings
 
 
-def density_figures(passes):
-    """DNL and INL from the histogram of all passes of the ramp, with the largest difference
-    between the DNL of two passes at any code, in LSB (review case D3)."""
-    if len(passes) < 2:
+def density_figures(histograms):
+    """DNL and INL from the histogram of all passes of the ramp (a list of counts a pass), with
+    the largest difference between the DNL of two passes at any code, in LSB (review case D3)."""
+    if len(histograms) < 2:
         raise BenchError("the ramp needs two passes at least")
-    dnl, inl, counts = code_density([code for codes in passes for code in codes])
-    apart = [code_density(codes)[0] for codes in passes]
+    if len({len(counts) for counts in histograms}) != 1:
+        raise BenchError("the passes' histograms differ in length")
+    dnl, inl, counts = density_from_counts([sum(column) for column in zip(*histograms)])
+    apart = [density_from_counts(counts)[0] for counts in histograms]
     phase_diff = max(abs(first - second) for one in apart for other in apart
                      for first, second in zip(one, other))
     return dnl, inl, counts, phase_diff

@@ -192,11 +192,12 @@ part is not built yet stands in signoff/pending until that part lands.
    * - D3
      - DNL is read in eighths of an LSB, with 0.05 LSB of margin
      - serious
-     - the model's ramp in two passes of 128 samples an LSB, half a step apart, DNL from both
-       (1/256 LSB); the row dnl now misses in one draw at tt (0.826 LSB, a boundary code four
-       stage-2 codes wide), pending row dnl
+     - the model's ramp in two passes of 512 samples an LSB, half a step apart, DNL from both
+       (1/1024 LSB); read so, one draw at tt missed (0.826 LSB, a stage-1 boundary code four
+       stage-2 codes wide), which a dither in normal conversions, subtracted in the combination,
+       brought to 0.58 LSB at worst over the 60 draws
      - pytest: a code 1.87 LSB wide reads 0.87 +- 0.03 at eight ramp phases; own row
-       dnl_resolution, the passes within 0.016 LSB in all 60 draws (`signoff sim` of the model at
+       dnl_resolution, the passes within 0.010 LSB in all 60 draws (`signoff sim` of the model at
        each corner, design notes, Model)
    * - D4
      - cdac2 mismatch is left out of the DNL draws

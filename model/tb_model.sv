@@ -58,6 +58,18 @@ module tb_model;
     model.noise_on = noise_setting;
   end
 
+  // +release=NS holds pd high from time 0 to NS, as the chain deck does, so that a levels run
+  // wakes up at the chain's instant and its conversions, dither states included, fall on the
+  // chain's periods
+  real release_ns;
+
+  initial
+    if ($value$plusargs("release=%f", release_ns)) begin
+      pd = 1'b1;
+      while ($realtime < release_ns) #(0.05);
+      pd = 1'b0;
+    end
+
   // STIMULUS
   // +mode=sine: +samples=N sine codes (+cycles, +peak), then +ramp=N density codes with the
   // noise off, in passes of +ramp_pass samples: each pass rises from +ramp_start by +ramp_step a
@@ -128,13 +140,30 @@ module tb_model;
     return -1;
   endfunction
 
+  // the ramp's codes go into one histogram a pass, printed as DENSITY lines at the end
+  localparam int MAX_PASSES = 4;
+  int density [0:MAX_PASSES-1][0:1023];
+
   always @(negedge clk_bit)
     if (dvalid === 1'b1) begin : record
-      int index;
+      int index, pass;
       index = sample_of($realtime);
-      $display("CODE %0d %0d %0d", index, dout, calerr);
-      // the stage codes only where a few levels are converted, to keep the ramp's log short
-      if (mode == "levels") $display("STAGES %0d %0d %0d", index, model.ctrl.code1, model.ctrl.code2);
+      if (mode == "sine" && ramp_first >= 0 && index >= ramp_first) begin
+        pass = (index - ramp_first) / ramp_pass;
+        if (pass >= MAX_PASSES) $fatal(1, "tb_model: more than %0d ramp passes", MAX_PASSES);
+        density[pass][dout]++;
+        ramp_codes++;
+        if (ramp_codes == ramp_samples) begin
+          for (int k = 0; k <= pass; k++)
+            for (int code = 0; code < 1024; code++)
+              if (density[k][code] != 0) $display("DENSITY %0d %0d %0d", k, code, density[k][code]);
+          $finish;
+        end
+      end else begin
+        $display("CODE %0d %0d %0d", index, dout, calerr);
+        // the stage codes only where a few levels are converted
+        if (mode == "levels") $display("STAGES %0d %0d %0d", index, model.ctrl.code1, model.ctrl.code2);
+      end
       if (mode == "sine") begin
         if (ramp_first < 0) begin
           sine_codes++;
@@ -144,9 +173,6 @@ module tb_model;
             model.noise_on = 0;
             $display("RAMP %0d", ramp_first);
           end
-        end else if (index >= ramp_first) begin
-          ramp_codes++;
-          if (ramp_codes == ramp_samples) $finish;
         end
       end else if (index >= first_period + levels.size() - 1)
         $finish;

@@ -420,8 +420,13 @@ def ramp_passes(transfer, phase):
     step = 1.0 / model.DENSITY_PER_LSB
     start = -0.02 * 1024 + phase * step
     count = math.ceil(1.04 * 1024 / step)
-    return [[transfer(start + k * step + p * step / model.DENSITY_PASSES) for k in range(count)]
-            for p in range(model.DENSITY_PASSES)]
+    histograms = []
+    for p in range(model.DENSITY_PASSES):
+        counts = [0] * 1024
+        for k in range(count):
+            counts[transfer(start + k * step + p * step / model.DENSITY_PASSES)] += 1
+        histograms.append(counts)
+    return histograms
 
 
 @pytest.mark.parametrize("phase", [k / 8 for k in range(8)])
@@ -447,7 +452,25 @@ def test_a_pass_that_differs_is_seen():
 
 def test_density_needs_two_passes():
     with pytest.raises(BenchError):
-        model.density_figures([[0, 1, 2, 1023]])
+        model.density_figures([[1] * 1024])
+
+
+def test_density_records_are_read_by_pass():
+    histograms = model.parse_density("CODE 3 500 0\nDENSITY 0 0 7\nDENSITY 1 0 5\nDENSITY 1 1023 2\n", 2)
+    assert histograms[0][0] == 7 and histograms[1][0] == 5 and histograms[1][1023] == 2
+    assert sum(histograms[0]) == 7
+
+
+@pytest.mark.parametrize("record", ["DENSITY 2 0 7", "DENSITY 0 1024 1", "DENSITY 0 5", "DENSITY 0 5 x",
+                                    "DENSITY 0 5 0"])
+def test_a_garbled_density_record_fails(record):
+    with pytest.raises(BenchError):
+        model.parse_density(record + "\n", 2)
+
+
+def test_a_code_given_twice_in_a_pass_fails():
+    with pytest.raises(BenchError, match="twice"):
+        model.parse_density("DENSITY 0 5 3\nDENSITY 0 5 3\n", 2)
 
 
 def test_stage2_deck_solves_each_bit_alone():
@@ -515,3 +538,17 @@ def test_the_dither_quarter_is_a_quarter_code():
     # each stage-2 bit keeps the value of its own run
     _, _, _, _, stage2, _ = unequal_measures()
     assert all(p[f"w2{side}_{bit}"] == stage2[f"w2{side}_{bit}"] for side in "pn" for bit in range(1, 7))
+
+
+
+def test_a_release_delays_the_first_code(tmp_path):
+    # held in power-down until 250 ns, the model gives its first code two periods later and still
+    # converts each level to within one LSB, the dither state of each level being another
+    levels = [-0.6, -0.2, 0.0, 0.2, 0.6]
+    (tmp_path / "early").mkdir()
+    (tmp_path / "late").mkdir()
+    early = model.model_ramp_codes(built_model_parameters(), levels, tmp_path / "early", 26)
+    late = model.model_ramp_codes(built_model_parameters(), levels, tmp_path / "late", 26, 250.0)
+    assert all(abs(a - b) <= 1 for a, b in zip(early, late))
+    first = [min(model.parse_model_records((tmp_path / run / "levels.log").read_text())[0]) for run in ("early", "late")]
+    assert first[1] - first[0] == 2

@@ -519,7 +519,7 @@ The first column is the run without mismatch.
   listed in signoff/pending (model_reset) beside review case D3. The round after keeps the mended
   reset and the Verilator build (below).
 
-### Verilator, the mended reset, DNL read to 1/256 LSB and cdac2's own bits
+### Verilator, the mended reset, DNL read finer, cdac2's own bits and a dither in normal conversions
 
 - **The model is built by Verilator with its reset mended.** The testbench of the round before held
   rst_n low from time 0, so the control's reset fired only through Icarus's X edges and the wake-up
@@ -528,11 +528,15 @@ The first column is the run without mismatch.
   build (`make model`) are back, and the dnl row is on the pending list with the figures below. The
   run that Verilator makes, with a ramp 32 times longer than before, takes 4.6 CPU-seconds and its
   records 0.4 s to read, against Icarus's 11 to 24 for the short ramp.
-- **DNL is read to 1/256 LSB (review case D3).** The ramp runs in two passes of 128 samples a
-  nominal LSB, the second shifted half a step, and DNL comes from the histogram of both. The bench
-  prints the largest difference between the two passes' DNL at any code (dnl_phase_diff_lsb), an own
-  row at 0.03 LSB. At 64 samples a pass it read 0.031 in one draw at tt, one code taking two samples
-  more in one pass than in the other; at 128 it reads 0.008 to 0.016 in all 60 draws. A pytest hands the density a transfer with one code 1.87 LSB
+- **DNL is read to 1/1024 LSB (review case D3).** The ramp runs in two passes, the second shifted
+  half a step, and DNL comes from the histogram of both; the testbench keeps one histogram a pass
+  and prints it at the end (DENSITY records), so that the log stays at 100 kB. The bench prints the
+  largest difference between the two passes' DNL at any code (dnl_phase_diff_lsb), an own row at
+  0.03 LSB. At 64 samples an LSB a pass it read 0.031 in one draw at tt, one code taking two
+  samples more in one pass than in the other, and at 128 it read 0.008 to 0.016 in all 60 draws.
+  With the dither below each code is four interleaved grids of a quarter of the samples, and at 256
+  the passes differed by up to 0.0235 LSB at tt, six samples, under three steps of the reading from
+  the limit; at 512 samples a pass they differ by 0.004 to 0.010 LSB in all 60 draws. A pytest hands the density a transfer with one code 1.87 LSB
   wide at eight ramp phases and reads 0.87 +- 0.03 at each. In the draws of the Verilator build at
   8 samples an LSB, draw 6 at tt read 0.876 LSB; read to 1/256, with cdac2 as before, it is 0.818.
 - **cdac2's bits come from their own runs (review case D4).** The amplifier deck ends with twelve
@@ -553,8 +557,9 @@ The first column is the run without mismatch.
   the tests: the dither quarter divided by 2, cmp1's parameters taken from cmp2, and alpha from the
   scale at the first held input in place of the last.
 
-`signoff sim signoff/bampipe.toml model --corner X` at each corner on this tree (Verilator build,
-cells as in commit eb19dc5, nominal run and 20 draws):
+`signoff sim signoff/bampipe.toml model --corner X` at each corner with these changes and 128
+samples an LSB, before the dither below (Verilator build, cells as in commit eb19dc5, nominal run
+and 20 draws):
 
 | corner | sndr_db | dnl_lsb, 20 draws | weight_error_codes, 20 draws | outside +-0.25 | dnl_phase_diff_lsb |
 |---|---|---|---|---|---|
@@ -568,10 +573,7 @@ cells as in commit eb19dc5, nominal run and 20 draws):
   0.46 output LSB, so an inner code is two or three stage-2 codes wide (about -0.07 or +0.39 LSB), while
   a boundary code gathers the last codes of one segment and the first of the next, up to four (+0.85
   LSB) as the amplifier's and comparators' offsets move the stage-1 cut against the stage-2 grid.
-  The weight error moves each boundary by 32e/W, 0.09 LSB for 0.2 codes. A dither in normal
-  conversions, subtracted in the combination, would move the stage-2 grid in quarter codes from
-  one conversion to the next and spread a boundary's width over four grids; that is a change to
-  the control logic, its flow and its bench, and is not tried yet (pending row dnl).
+  The weight error moves each boundary by 32e/W, 0.09 LSB for 0.2 codes.
 - **The weight error spread wider with cdac2's mismatch**, from -0.27 to +0.30 codes at tt to -0.43
   to +0.42. W is read between the codes near 98 and 29 of the stage-2 array, and a draw's bit
   mismatch makes the code size there differ from the bits' average, which the true weight uses.
@@ -582,6 +584,58 @@ cells as in commit eb19dc5, nominal run and 20 draws):
   and the bench's own work the rest (each deck and the Verilator run timed alone on the same
   machine). The same
   amplifier deck timed 24.7 s in an earlier round, so the machine was slower that day.
+
+### A dither in normal conversions (row dnl)
+
+The boundary codes above come from the stage-2 grid: a code at a stage-1 boundary is made of the
+last stage-2 codes of one segment and the first of the next, and how many of each depends on
+where the offsets put the stage-1 cut against that grid. cdac2 already has a dither of four
+states a quarter code apart for the wake-up's readings. Normal conversions now step through the
+four states, one a conversion, and the combination takes the state out again:
+D = 32*D1 + 16 + round((D2 - dth/4 - 63.5)*32/W). For a slowly moving input each boundary code is
+then the average of four grids a quarter code apart, so its width varies by a quarter of a
+stage-2 code instead of a whole one.
+
+- **Logic.** A two-bit count, stepped at each normal read (the read-back group's clock, once a
+  period), sets dth at c4 of each normal conversion; a parked slot keeps state 0 and the wake-up's
+  forced slots keep their own states. The read-back group keeps the state that each code2 was read
+  at, and the combination subtracts R/2 for the low bit and R for the high bit as two more terms
+  of its carry-save tree, each the inverse of its value or all ones, with the two ones given back
+  by the low bit of code1's term and the adder's carry in. The tree is one level deeper (eleven
+  terms). The count first sat in the stage-2 control group, and the routed setup slack at slow
+  fell from 0.158 to 0.011 ns on the rst2 output, whose gate's clock reached it 1.35 ns after
+  clk_bit against 1.24 before. With the count in the read-back group the same output read
+  -0.013 ns, and -0.015 with the flow's repair aimed at 0.1 ns of setup slack
+  (SETUP_SLACK_MARGIN, not kept): a dfstp_1 behind a group gate has no faster cell for repair to
+  pick. rst2 is now a flop on the stopped clock itself, like da_en; at the edges where the stage-2
+  group does not tick (c5 to c8, c10) its expression gives the value that the group held, so its
+  waveform is the same. Routed (`make flow` and the flow and logic benches, development runs): setup
+  slack 0.171 ns at slow (the rst1 output), hold 0.195 ns at fast, no violation, clk_bit still
+  loading only the clock stop, and the logic's power on the committed trace 420.8 uW and 0.786 uA
+  in power-down, against 415.3 and 0.785 before the dither.
+- **Model**, 20 draws a corner at 512 samples an LSB (`signoff sim signoff/bampipe.toml model
+  --corner X` on this tree's logic):
+
+| corner | sndr_db | dnl_lsb, 20 draws | before the dither (128 an LSB) | dnl_phase_diff_lsb |
+|---|---|---|---|---|
+| tt | 56.02 | -0.16 to +0.58 | +0.40 to +0.83 | 0.004 to 0.010 |
+| slow | 55.68 | -0.21 to +0.54 | -0.50 to +0.63 | 0.004 to 0.010 |
+| fast | 55.84 | +0.12 to +0.49 | +0.31 to +0.68 | 0.004 to 0.010 |
+
+  The dnl row is met in all 60 draws, with 0.22 LSB to spare at tt. The weight and its error are
+  unchanged, since the wake-up's readings keep their forced states. SNDR moves by +0.09, -0.07 and
+  -0.08 dB. In the planted-fault copy with one stage-1 unit missing, sndr still falls to 33 dB.
+- **Control bench.** Its ramp cases checked that no code is below the one before. With the dither
+  a code near a transition may step back by one LSB from one conversion to the next, which is the
+  dither working, and five cases failed that way. The check is now that the codes of each dither
+  state, every fourth sample, never step back, and that no code steps back by more than one LSB
+  from the one before; a test plants each. The weight_clamps_swapped fault still fails the bench
+  (two cases).
+- **The model's levels run is released as the chain is.** The chain holds pd high until 250 ns
+  and the model's levels run had no power-down, so its conversions ran two periods ahead of the
+  chain's and each ramp level would meet another dither state. With +release=250 the model wakes
+  up at the chain's instant; a test checks that the first code then comes two periods later.
+
 
 ## Crossed corners
 
