@@ -342,7 +342,7 @@ def model_ramp(header, netlist, workdir, corner, vdd):
     try:
         parameters = model.extract_parameters(header, netlist, workdir / "model", corner, vdd, int(seed))
         return model.model_ramp_codes(parameters, [ramp_level(index) for index in range(RAMP_POINTS)],
-                                      workdir / "model", RAMP_FIRST_PERIOD, WAKE_RELEASE_NS)
+                                      workdir / "model", RAMP_FIRST_PERIOD)
     except model.BenchError as error:
         raise BenchError(f"model: {error}") from None
 

@@ -30,7 +30,6 @@ SETTLE_PERIODS = 13                                         # wake-up before the
 PD_HIGH_PERIODS = 3
 PD_LOW_PERIODS = 20
 FIRST_VALID_MAX = 16
-DITHER_STATES = 4                                           # normal conversions cycle the dither
 
 
 class CtrlError(Exception):
@@ -176,19 +175,9 @@ def check_case(case, samples, codes, weights, pd_edges, unknown):
         ramp = [code for volts, code, _ in judged if case["ramp"][0] <= volts <= case["ramp"][1]]
         if len(ramp) < case["ramp"][2] - 2:
             failures.append(f"{name}: {len(ramp)} ramp codes of {case['ramp'][2]}")
-        # Normal conversions step through the four dither states, one a conversion, and the
-        # combination takes each out again; a code near a transition may then step back by one
-        # LSB from one conversion to the next, but never within one dither state, whose samples
-        # are every fourth, and never by more than one LSB.
-        drops = [earlier - later for phase in range(DITHER_STATES)
-                 for earlier, later in zip(ramp[phase::DITHER_STATES], ramp[phase + DITHER_STATES::DITHER_STATES])
-                 if later < earlier]
+        drops = [earlier - later for earlier, later in zip(ramp, ramp[1:]) if later < earlier]
         if drops:
-            failures.append(f"{name}: codes not monotonic in a dither state, {len(drops)} steps back, "
-                            f"the largest {max(drops)} LSB")
-        jumps = [earlier - later for earlier, later in zip(ramp, ramp[1:]) if earlier - later > 1]
-        if jumps:
-            failures.append(f"{name}: codes step back by {max(jumps)} LSB")
+            failures.append(f"{name}: codes not monotonic, {len(drops)} steps back, the largest {max(drops)} LSB")
         fine = (case["ramp"][1] - case["ramp"][0]) / (case["ramp"][2] - 1) < LSB_VOLTS / 2
         if ramp and fine and "clamp" not in case:
             missing = sorted(set(range(ramp[0] + 1, ramp[-1])) - set(ramp))

@@ -18,7 +18,7 @@ BOLTZMANN = 1.380649e-23
 SINE_SAMPLES = 4096
 SINE_CYCLES = 1921                 # odd, so every sample of the record is a new phase: 4.69 MHz
 SINE_PEAK_V = 0.8 * 10 ** (-1 / 20)   # -1 dBFS of the +-0.8 V full scale
-DENSITY_PER_LSB = 512              # ramp samples a nominal output LSB in each pass (review case D3)
+DENSITY_PER_LSB = 256              # ramp samples a nominal output LSB in each pass (review case D3)
 DENSITY_PASSES = 2                 # passes of the ramp, each shifted half a ramp step from the last
 DENSITY_OVERRANGE = 1.02           # the ramp runs 2 % past both ends of the DAC span
 
@@ -718,19 +718,15 @@ def parse_density(text, passes):
     return histograms
 
 
-def model_ramp_codes(parameters, levels_volts, workdir, first_period, release_ns=None):
+def model_ramp_codes(parameters, levels_volts, workdir, first_period):
     """Codes of the model with its noise off, one for each level of levels_volts (differential
     volts at the input): the model wakes up from reset with the first level held, and takes one
-    level a period from first_period on, as the chain's deck does; with release_ns it is held in
-    power-down until then, as the chain's deck is, so that its conversions and their dither
-    states fall on the chain's periods. Raises BenchError when the model fails or a code is missing."""
+    level a period from first_period on. Raises BenchError when the model fails or a code is missing."""
     workdir = Path(workdir).resolve()
     levels = workdir / "levels.txt"
     levels.write_text("".join(f"{level:.9f}\n" for level in levels_volts))
-    arguments = ["+noise=0", "+seed=1", "+mode=levels", f"+levels={levels}", f"+first_period={first_period}"]
-    if release_ns is not None:
-        arguments.append(f"+release={release_ns:.3f}")
-    codes, _, _, _ = run_model(parameters, workdir, arguments, "levels")
+    codes, _, _, _ = run_model(parameters, workdir, ["+noise=0", "+seed=1", "+mode=levels", f"+levels={levels}",
+                                                    f"+first_period={first_period}"], "levels")
     wanted = range(first_period, first_period + len(levels_volts))
     missing = [period for period in wanted if period not in codes]
     if missing:
@@ -803,7 +799,7 @@ def extract_parameters(header, netlist, workdir, corner, vdd, seed):
 
         parameters = extract_parameters(header, netlist, workdir / "model", corner, vdd, seed)
         codes = model_ramp_codes(parameters, [ramp_level(i) for i in range(RAMP_POINTS)],
-                                 workdir / "model", RAMP_FIRST_PERIOD, WAKE_RELEASE_NS)
+                                 workdir / "model", RAMP_FIRST_PERIOD)
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)

@@ -192,13 +192,12 @@ part is not built yet stands in signoff/pending until that part lands.
    * - D3
      - DNL is read in eighths of an LSB, with 0.05 LSB of margin
      - serious
-     - the model's ramp in two passes of 512 samples an LSB, half a step apart, DNL from both
-       (1/1024 LSB); read so, one draw at tt missed (0.826 LSB, a stage-1 boundary code four
-       stage-2 codes wide), which a dither in normal conversions, subtracted in the combination,
-       brought to 0.58 LSB at worst over the 60 draws
+     - the model's ramp in two passes of 256 samples an LSB, half a step apart, DNL from both
+       (1/512 LSB); read so, a draw at tt misses (a stage-1 boundary code four stage-2 codes
+       wide), pending row dnl; a dither in normal conversions met the row on the model but gave a
+       wrong DC code at slow in the chain and was taken back (pending item stage2_threshold)
      - pytest: a code 1.87 LSB wide reads 0.87 +- 0.03 at eight ramp phases; own row
-       dnl_resolution, the passes within 0.010 LSB in all 60 draws (`signoff sim` of the model at
-       each corner, design notes, Model)
+       dnl_resolution (`signoff sim` of the model at each corner, design notes, Model)
    * - D4
      - cdac2 mismatch is left out of the DNL draws
      - moderate

@@ -58,18 +58,6 @@ module tb_model;
     model.noise_on = noise_setting;
   end
 
-  // +release=NS holds pd high from time 0 to NS, as the chain deck does, so that a levels run
-  // wakes up at the chain's instant and its conversions, dither states included, fall on the
-  // chain's periods
-  real release_ns;
-
-  initial
-    if ($value$plusargs("release=%f", release_ns)) begin
-      pd = 1'b1;
-      while ($realtime < release_ns) #(0.05);
-      pd = 1'b0;
-    end
-
   // STIMULUS
   // +mode=sine: +samples=N sine codes (+cycles, +peak), then +ramp=N density codes with the
   // noise off, in passes of +ramp_pass samples: each pass rises from +ramp_start by +ramp_step a

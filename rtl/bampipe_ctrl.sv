@@ -156,13 +156,6 @@ module bampipe_ctrl (
     if (!rst_n) da_en <= 1'b0;
     else        da_en <= !pd_seen;
 
-  // rst2 on the stopped clock itself. Behind the stage-2 group's gate its output missed the 3 ns
-  // at slow by 15 ps once the dither's terms had moved the placement. At the edges where that
-  // group does not tick (c5-c8, c10) the same expression gives the value the group held.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) rst2 <= 1'b1;
-    else        rst2 <= !active || in_cycles(next_cycle, 3, 10);
-
   always_ff @(posedge clk_stage1 or negedge rst_n)
     if (!rst_n) begin
       bs_en  <= 1'b0;
@@ -190,36 +183,30 @@ module bampipe_ctrl (
       dvalid <= output_edge;
     end
 
-  // the dither state of the next normal conversion, stepped at each normal read (READ-BACK) so
-  // that it rides on the read's once-a-period clock
-  logic [1:0] dither_count;
-
   always_ff @(posedge clk_stage2 or negedge rst_n)
     if (!rst_n) begin
       amp  <= 1'b0;
       smp2 <= 1'b0;
+      rst2 <= 1'b1;
       en2  <= 1'b0;
       ptr2 <= 7'd0;
       dth  <= 2'd0;
     end else begin
       amp  <= active && in_cycles(next_cycle, 9, 11);
       smp2 <= active && in_cycles(next_cycle, 4, 10);
+      rst2 <= !active || in_cycles(next_cycle, 3, 10);
       en2  <= active && in_cycles(next_cycle, 11, 1);
       ptr2 <= (active && in_cycles(next_cycle, 11, 1)) ? 7'b1000000 >> 4'(next_cycle - 4'd11) : 7'd0;
 
-      // The dither moves only after smp2 opens, inside cdac2. A normal conversion takes the next
-      // of the four states, which the combination subtracts again, so that a code at a stage-1
-      // boundary is spread over four stage-2 grids a quarter code apart (review of the built
-      // converter, DNL); a parked slot holds state 0.
+      // the dither moves only after smp2 opens, inside cdac2
       if (next_cycle == 4'd4)
-        dth <= forced ? force_dither : (kind_next == CONVERT) ? dither_count : 2'd0;
+        dth <= forced ? force_dither : 2'd0;
     end
 
   // READ-BACK
   // code1 is read at the c10 edge and code2 at the c3 edge, each into its own register group.
   logic [4:0] code1;
   logic [6:0] code2;
-  logic [1:0] code2_dither;   // the dither state that code2 was read at
   logic       read1_edge, read2_edge, clk_read1, clk_read2;
 
   assign read1_edge = (next_cycle == 4'd10);
@@ -233,15 +220,8 @@ module bampipe_ctrl (
     else        code1 <= q1;
 
   always_ff @(posedge clk_read2 or negedge rst_n)
-    if (!rst_n) begin
-      code2        <= 7'd0;
-      code2_dither <= 2'd0;
-      dither_count <= 2'd0;
-    end else begin
-      code2        <= q2;
-      code2_dither <= dth;
-      if (stage2_kind == CONVERT) dither_count <= dither_count + 2'd1;
-    end
+    if (!rst_n) code2 <= 7'd0;
+    else        code2 <= q2;
 
   // WAKE-UP WEIGHT
   // W8 = 8*W = 2*(sum of D2 at code 15 - sum at code 16) over the four dither states, then
@@ -350,21 +330,17 @@ module bampipe_ctrl (
     end
 
   // COMBINATION
-  // D = 32*D1 + 16 + round((D2 - dth/4 - 63.5)*32/W), the residue centred between codes 63 and 64
-  // and the dither of the conversion taken out again, computed as
-  // floor((offset + 2048*32*D1 + 2R*D2 - R*dth/2) / 2048). It is one multicycle path. code2 and its
-  // dither are loaded at c3, code1 at c10 and the weight at wake-up, and dout only at c6, three
-  // cycles later (the SDC's multicycle constraint). dout and dvalid change together at c6.
-  // Eleven terms meet in a carry-save tree and one Kogge-Stone adder. The dither's two terms are
-  // subtracted as inverses, all ones when their bit is low, so each adds -1 that the +1 in the
-  // low bits of code1's term and the adder's carry in give back.
+  // D = 32*D1 + 16 + round((D2 - 63.5)*32/W), the residue centred between codes 63 and 64,
+  // computed as floor((offset + 2048*32*D1 + 2R*D2) / 2048). It is one multicycle path. code2
+  // is loaded at c3, code1 at c10 and the weight at wake-up, and dout only at c6, three cycles
+  // later (the SDC's multicycle constraint). dout and dvalid change together at c6.
+  // Nine terms meet in a carry-save tree and one Kogge-Stone adder.
   logic clk_output;
-  logic [22:0] terms [0:10];
-  logic [22:0] level1 [0:7];
-  logic [22:0] level2 [0:5];
-  logic [22:0] level3 [0:3];
-  logic [22:0] level4 [0:2];
-  logic [22:0] level5 [0:1];
+  logic [22:0] terms [0:8];
+  logic [22:0] level1 [0:5];
+  logic [22:0] level2 [0:3];
+  logic [22:0] level3 [0:2];
+  logic [22:0] level4 [0:1];
   logic signed [22:0] total;
 
   function automatic logic [45:0] compress(input logic [22:0] x, input logic [22:0] y, input logic [22:0] z);
@@ -372,30 +348,21 @@ module bampipe_ctrl (
   endfunction
 
   assign terms[0] = 23'(offset);
-  assign terms[1] = {2'd0, code1, 16'd1};
+  assign terms[1] = {2'd0, code1, 16'd0};
   for (genvar index = 0; index < 7; index++) begin : partial
     assign terms[2+index] = code2[index] ? 23'({reciprocal, 1'b0}) << index : 23'd0;
   end
-  // R*dth/2: a quarter code of stage 2 is R/2 (rounded down), half a code R
-  assign terms[9]  = code2_dither[0] ? ~{14'd0, reciprocal[9:1]} : '1;
-  assign terms[10] = code2_dither[1] ? ~{13'd0, reciprocal}      : '1;
 
   assign {level1[0], level1[1]} = compress(terms[0], terms[1], terms[2]);
   assign {level1[2], level1[3]} = compress(terms[3], terms[4], terms[5]);
   assign {level1[4], level1[5]} = compress(terms[6], terms[7], terms[8]);
-  assign level1[6] = terms[9];
-  assign level1[7] = terms[10];
   assign {level2[0], level2[1]} = compress(level1[0], level1[1], level1[2]);
   assign {level2[2], level2[3]} = compress(level1[3], level1[4], level1[5]);
-  assign level2[4] = level1[6];
-  assign level2[5] = level1[7];
   assign {level3[0], level3[1]} = compress(level2[0], level2[1], level2[2]);
-  assign {level3[2], level3[3]} = compress(level2[3], level2[4], level2[5]);
+  assign level3[2] = level2[3];
   assign {level4[0], level4[1]} = compress(level3[0], level3[1], level3[2]);
-  assign level4[2] = level3[3];
-  assign {level5[0], level5[1]} = compress(level4[0], level4[1], level4[2]);
 
-  bampipe_adder #(23) add_total (.a(level5[0]), .b(level5[1]), .carry_in(1'b1), .sum(total));
+  bampipe_adder #(23) add_total (.a(level4[0]), .b(level4[1]), .carry_in(1'b0), .sum(total));
 
   // a conversion whose next slot parks has no stage 2, so its code is not given out
   assign convert_ok  = (stage2_kind == CONVERT) && (kind != PARK) && weight_ready;

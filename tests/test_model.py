@@ -540,15 +540,3 @@ def test_the_dither_quarter_is_a_quarter_code():
     assert all(p[f"w2{side}_{bit}"] == stage2[f"w2{side}_{bit}"] for side in "pn" for bit in range(1, 7))
 
 
-
-def test_a_release_delays_the_first_code(tmp_path):
-    # held in power-down until 250 ns, the model gives its first code two periods later and still
-    # converts each level to within one LSB, the dither state of each level being another
-    levels = [-0.6, -0.2, 0.0, 0.2, 0.6]
-    (tmp_path / "early").mkdir()
-    (tmp_path / "late").mkdir()
-    early = model.model_ramp_codes(built_model_parameters(), levels, tmp_path / "early", 26)
-    late = model.model_ramp_codes(built_model_parameters(), levels, tmp_path / "late", 26, 250.0)
-    assert all(abs(a - b) <= 1 for a, b in zip(early, late))
-    first = [min(model.parse_model_records((tmp_path / run / "levels.log").read_text())[0]) for run in ("early", "late")]
-    assert first[1] - first[0] == 2

@@ -29,9 +29,9 @@ in Magic and simulated as their extracted netlists wherever they appear; every o
 schematic with estimated wire loads. The control logic is routed by the kit's stock ORFS. Every figure
 below comes from one `.ci/run` on a clean clone of commit eb19dc5 pinned to six cores (`signoff run`
 of the three configurations), unless marked otherwise. The model's rows come from `signoff sim
-signoff/bampipe.toml model --corner X` at each corner on this tree's model and logic (Verilator
-build, mended testbench reset, DNL read to 1/1024 LSB, cdac2's bits from their own runs, the dither
-in normal conversions; design notes, Model), on the cells of eb19dc5, which this tree keeps. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and
+signoff/bampipe.toml model --corner X` at each corner on this tree's model (Verilator build,
+mended testbench reset, DNL read to 1/512 LSB, cdac2's bits from their own runs; design notes,
+Model), on the cells and logic of eb19dc5, which this tree keeps. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and
 fast (ff, 1.98 V, 105 C).
 
 | row | limit | tt | slow | fast | netlists | bench |
@@ -43,9 +43,9 @@ fast (ff, 1.98 V, 105 C).
 | residue gain, deviation from typical | +-25 % | -0.00 | +4.74 | -1.49 | extracted amplifier | resamp |
 | residue nonlinearity, % of stage-2 full scale | <= 1 % | 0.43 | 0.63 | 0.16 | extracted amplifier | resamp |
 | stage-1 comparator offset, mean +-3 sigma of 30 samples | +-8 mV | -6.90 to 7.66 | | | schematic | cmpofs |
-| SNDR on the model, -1 dBFS near Nyquist, 4096 samples, noise an estimate | >= 55 dB | 56.02 | 55.68 | 55.84 | model from block decks | model |
-| SNDR on the model at typical (stretch) | >= 58 dB | 56.02 | | | model from block decks | model |
-| DNL on the model after wake-up, 20 mismatch draws a corner, to 1/1024 LSB | +-0.8 LSB | -0.16 to 0.58 | -0.21 to 0.54 | 0.12 to 0.49 | model from block decks | model |
+| SNDR on the model, -1 dBFS near Nyquist, 4096 samples, noise an estimate | >= 55 dB | 55.93 | 55.75 | 55.92 | model from block decks | model |
+| SNDR on the model at typical (stretch) | >= 58 dB | 55.93 | | | model from block decks | model |
+| DNL on the model after wake-up, 20 mismatch draws a corner, to 1/512 LSB (open) | +-0.8 LSB | 0.40 to 0.83 | -0.50 to 0.63 | 0.31 to 0.68 | model from block decks | model |
 | power at 10 MS/s, transistors and routed logic | <= 1000 uW | 735 | (572) | (971) | drawn cells extracted, routed logic | chain |
 | power-down current, clocks running, transistors and routed logic | <= 5 uA | 1.29 | (1.30) | 20.5 (stretch <= 40) | drawn cells extracted, routed logic | chain |
 | model against the transistor ramp, largest difference | <= 1 LSB | 1 | 1 | 1 | model, drawn cells extracted | chain |
@@ -80,7 +80,7 @@ Rows of the project's own, from the block budgets and the design reviews:
 | cmp2 offset at the stage-1 input, mean +-3 sigma of 30 samples (open) | +-1 mV | -1.11 to 1.28 | | | extracted | cmp2ofs |
 | stage-2 range margin at 25 % more gain | >= 0 mV | 1.81 | 4.43 | 0.29 | drawn cells extracted | chain |
 | wake-up weight error under reading noise, 20 draws a corner (open) | +-0.25 codes | -0.43 to 0.42 | -0.23 to 0.41 | -0.34 to 0.31 | model from block decks | model |
-| DNL of the model's two ramp passes, largest difference, 20 draws a corner | <= 0.03 LSB | 0.004 to 0.010 | 0.004 to 0.010 | 0.004 to 0.010 | model from block decks | model |
+| DNL of the model's two ramp passes, largest difference, 20 draws a corner | <= 0.03 LSB | 0.004 to 0.008 | 0.004 to 0.008 | 0.004 to 0.008 | model from block decks | model |
 | routed logic power in conversion, committed trace | <= 500 uW | 415 | | | routed logic | logic |
 | routed logic in power-down, clocks running, committed trace | <= 1 uA | 0.785 | | | routed logic | logic |
 
@@ -162,7 +162,7 @@ scripts. `make sine` runs the coherent sine at typical. CI runs `.ci/run`,
 which calls `make test` and prints its wall and CPU time. On a clean clone of commit eb19dc5 pinned to
 six cores it took 7147 s (119 minutes) of wall time and 404 CPU-minutes, over the 200 CPU-minutes
 aimed at (pending row ci_cpu); its only failure beyond the pending list was the dnl row, which this
-tree meets with the dither in normal conversions. The tree as it stands has not been through a whole CI run. Check out under a path in lowercase: ngspice lowercases the path of the
+tree lists as open. The tree as it stands has not been through a whole CI run. Check out under a path in lowercase: ngspice lowercases the path of the
 logic's d_cosim model, and the chain stops when it has capitals.
 
 Runs outside CI, whose results are recorded in the design notes:

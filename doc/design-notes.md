@@ -519,25 +519,24 @@ The first column is the run without mismatch.
   listed in signoff/pending (model_reset) beside review case D3. The round after keeps the mended
   reset and the Verilator build (below).
 
-### Verilator, the mended reset, DNL read finer, cdac2's own bits and a dither in normal conversions
+### Verilator, the mended reset, DNL read finer and cdac2's own bits
 
 - **The model is built by Verilator with its reset mended.** The testbench of the round before held
   rst_n low from time 0, so the control's reset fired only through Icarus's X edges and the wake-up
   ran two periods short (above). That testbench was kept because the mended one made a tt draw miss
   DNL; a known fault in a bench is not a reason to keep it, so the mended reset and the Verilator
   build (`make model`) are back, and the dnl row is on the pending list with the figures below. The
-  run that Verilator makes, with a ramp 32 times longer than before, takes 4.6 CPU-seconds and its
-  records 0.4 s to read, against Icarus's 11 to 24 for the short ramp.
-- **DNL is read to 1/1024 LSB (review case D3).** The ramp runs in two passes, the second shifted
-  half a step, and DNL comes from the histogram of both; the testbench keeps one histogram a pass
-  and prints it at the end (DENSITY records), so that the log stays at 100 kB. The bench prints the
-  largest difference between the two passes' DNL at any code (dnl_phase_diff_lsb), an own row at
-  0.03 LSB. At 64 samples an LSB a pass it read 0.031 in one draw at tt, one code taking two
-  samples more in one pass than in the other, and at 128 it read 0.008 to 0.016 in all 60 draws.
-  With the dither below each code is four interleaved grids of a quarter of the samples, and at 256
-  the passes differed by up to 0.0235 LSB at tt, six samples, under three steps of the reading from
-  the limit; at 512 samples a pass they differ by 0.004 to 0.010 LSB in all 60 draws. A pytest hands the density a transfer with one code 1.87 LSB
-  wide at eight ramp phases and reads 0.87 +- 0.03 at each. In the draws of the Verilator build at
+  run that Verilator makes takes 4.6 CPU-seconds with a ramp 32 times longer than before (128
+  samples an LSB in two passes), against Icarus's 11 to 24 for the short ramp.
+- **DNL is read to 1/512 LSB (review case D3).** The ramp runs in two passes of 256 samples an
+  LSB, the second shifted half a step, and DNL comes from the histogram of both; the testbench keeps
+  one histogram a pass and prints it at the end (DENSITY records), so that the log stays near 100
+  kB. The bench prints the largest difference between the two passes' DNL at any code
+  (dnl_phase_diff_lsb), an own row at 0.03 LSB. At 64 samples an LSB a pass it read 0.031 in one
+  draw at tt, one code taking two samples more in one pass than in the other; at 128 it read 0.008
+  to 0.016 in all 60 draws, 0.014 from the limit and so under three steps of 1/128, hence 256. A
+  pytest hands the density a transfer with one code 1.87 LSB wide at eight ramp phases and reads
+  0.87 +- 0.03 at each. In the draws of the Verilator build at
   8 samples an LSB, draw 6 at tt read 0.876 LSB; read to 1/256, with cdac2 as before, it is 0.818.
 - **cdac2's bits come from their own runs (review case D4).** The amplifier deck ends with twelve
   small-signal runs, a current into one bottom plate a run, the stage-2 difference over that plate's
@@ -557,8 +556,8 @@ The first column is the run without mismatch.
   the tests: the dither quarter divided by 2, cmp1's parameters taken from cmp2, and alpha from the
   scale at the first held input in place of the last.
 
-`signoff sim signoff/bampipe.toml model --corner X` at each corner with these changes and 128
-samples an LSB, before the dither below (Verilator build, cells as in commit eb19dc5, nominal run
+`signoff sim signoff/bampipe.toml model --corner X` at each corner with these changes at 128
+samples an LSB a pass (commit 3c8b346; Verilator build, cells as in commit eb19dc5, nominal run
 and 20 draws):
 
 | corner | sndr_db | dnl_lsb, 20 draws | weight_error_codes, 20 draws | outside +-0.25 | dnl_phase_diff_lsb |
@@ -566,6 +565,11 @@ and 20 draws):
 | tt | 55.93 | +0.40 to +0.83 | -0.43 to +0.42 | 5 | 0.008 to 0.016 |
 | slow | 55.75 | -0.50 to +0.63 | -0.23 to +0.41 | 5 | 0.008 to 0.016 |
 | fast | 55.92 | +0.31 to +0.68 | -0.34 to +0.31 | 3 | 0.008 to 0.016 |
+
+At 256 samples an LSB a pass, as this tree reads it (the same command on this tree, development
+runs): sndr 55.93, 55.75 and 55.92 dB; dnl +0.40 to +0.83 LSB at tt (draw 12 at 0.826), -0.50 to
++0.63 at slow and +0.31 to +0.68 at fast; weight_error as above; dnl_phase_diff_lsb 0.004 to 0.008
+at every corner, 0.022 from its limit, over five steps of 1/256.
 
 - **Draw 12 at tt misses DNL at 0.826 LSB, and not from its weight.** Its weight error is -0.20
   codes. Its eight widest codes are all stage-1 boundary codes (multiples of 32), +0.80 to +0.83
@@ -582,60 +586,61 @@ and 20 draws):
   with nothing beside them, 58 CPU-seconds a run: the amplifier deck 32.4 s, cdac1 7.7, the
   stage-1 deck 3.1, cmp1 1.2, cmp2 1.8, the amplifier's noise 0.7, Verilator 4.6 and signoff's
   and the bench's own work the rest (each deck and the Verilator run timed alone on the same
-  machine). The same
-  amplifier deck timed 24.7 s in an earlier round, so the machine was slower that day.
+  machine). The same amplifier deck timed 24.7 s in an earlier round, so the machine was slower
+  that day. At 256 samples an LSB a pass, as kept, the Verilator run has 535,000 conversions, for
+  about 10 CPU-seconds by its count against the runs timed at 128 (4.6 s) and 512 (21 s).
 
-### A dither in normal conversions (row dnl)
+### A dither in normal conversions, tried and taken back (row dnl)
 
 The boundary codes above come from the stage-2 grid: a code at a stage-1 boundary is made of the
 last stage-2 codes of one segment and the first of the next, and how many of each depends on
 where the offsets put the stage-1 cut against that grid. cdac2 already has a dither of four
-states a quarter code apart for the wake-up's readings. Normal conversions now step through the
-four states, one a conversion, and the combination takes the state out again:
+states a quarter code apart for the wake-up's readings. In commit 8fe499f normal conversions
+stepped through the four states, one a conversion, and the combination took the state out again:
 D = 32*D1 + 16 + round((D2 - dth/4 - 63.5)*32/W). For a slowly moving input each boundary code is
-then the average of four grids a quarter code apart, so its width varies by a quarter of a
-stage-2 code instead of a whole one.
+then the average of four grids a quarter code apart.
 
-- **Logic.** A two-bit count, stepped at each normal read (the read-back group's clock, once a
-  period), sets dth at c4 of each normal conversion; a parked slot keeps state 0 and the wake-up's
-  forced slots keep their own states. The read-back group keeps the state that each code2 was read
-  at, and the combination subtracts R/2 for the low bit and R for the high bit as two more terms
-  of its carry-save tree, each the inverse of its value or all ones, with the two ones given back
-  by the low bit of code1's term and the adder's carry in. The tree is one level deeper (eleven
-  terms). The count first sat in the stage-2 control group, and the routed setup slack at slow
-  fell from 0.158 to 0.011 ns on the rst2 output, whose gate's clock reached it 1.35 ns after
-  clk_bit against 1.24 before. With the count in the read-back group the same output read
-  -0.013 ns, and -0.015 with the flow's repair aimed at 0.1 ns of setup slack
-  (SETUP_SLACK_MARGIN, not kept): a dfstp_1 behind a group gate has no faster cell for repair to
-  pick. rst2 is now a flop on the stopped clock itself, like da_en; at the edges where the stage-2
-  group does not tick (c5 to c8, c10) its expression gives the value that the group held, so its
-  waveform is the same. Routed (`make flow` and the flow and logic benches, development runs): setup
-  slack 0.171 ns at slow (the rst1 output), hold 0.195 ns at fast, no violation, clk_bit still
-  loading only the clock stop, and the logic's power on the committed trace 420.8 uW and 0.786 uA
-  in power-down, against 415.3 and 0.785 before the dither.
-- **Model**, 20 draws a corner at 512 samples an LSB (`signoff sim signoff/bampipe.toml model
-  --corner X` on this tree's logic):
+- **Logic.** A two-bit count set dth at c4 of each normal conversion; the read-back group kept the
+  state that each code2 was read at, and the combination subtracted R/2 and R as two more terms of
+  its carry-save tree (each the inverse of its value or all ones, the two ones given back by the
+  low bit of code1's term and the adder's carry in). With the count in the stage-2 control group
+  the routed setup slack at slow fell from 0.158 to 0.011 ns on the rst2 output, whose gate's clock
+  reached it 1.35 ns after clk_bit against 1.24 before; with the count in the read-back group it
+  read -0.013 ns, and -0.015 with the flow's repair aimed at 0.1 ns of setup slack
+  (SETUP_SLACK_MARGIN). With rst2 a flop on the stopped clock itself, like da_en, it read +0.171
+  ns (the rst1 output), hold 0.195 ns, and the logic took 420.8 uW on the committed trace against
+  415.3.
+- **Model**, 20 draws a corner at 512 samples an LSB a pass (`signoff sim signoff/bampipe.toml
+  model --corner X`, development runs):
 
-| corner | sndr_db | dnl_lsb, 20 draws | before the dither (128 an LSB) | dnl_phase_diff_lsb |
-|---|---|---|---|---|
-| tt | 56.02 | -0.16 to +0.58 | +0.40 to +0.83 | 0.004 to 0.010 |
-| slow | 55.68 | -0.21 to +0.54 | -0.50 to +0.63 | 0.004 to 0.010 |
-| fast | 55.84 | +0.12 to +0.49 | +0.31 to +0.68 | 0.004 to 0.010 |
+| corner | sndr_db | dnl_lsb, 20 draws | dnl_phase_diff_lsb |
+|---|---|---|---|
+| tt | 56.02 | -0.16 to +0.58 | 0.004 to 0.010 |
+| slow | 55.68 | -0.21 to +0.54 | 0.004 to 0.010 |
+| fast | 55.84 | +0.12 to +0.49 | 0.004 to 0.010 |
 
-  The dnl row is met in all 60 draws, with 0.22 LSB to spare at tt. The weight and its error are
-  unchanged, since the wake-up's readings keep their forced states. SNDR moves by +0.09, -0.07 and
-  -0.08 dB. In the planted-fault copy with one stage-1 unit missing, sndr still falls to 33 dB.
-- **Control bench.** Its ramp cases checked that no code is below the one before. With the dither
-  a code near a transition may step back by one LSB from one conversion to the next, which is the
-  dither working, and five cases failed that way. The check is now that the codes of each dither
-  state, every fourth sample, never step back, and that no code steps back by more than one LSB
-  from the one before; a test plants each. The weight_clamps_swapped fault still fails the bench
-  (two cases).
-- **The model's levels run is released as the chain is.** The chain holds pd high until 250 ns
-  and the model's levels run had no power-down, so its conversions ran two periods ahead of the
-  chain's and each ramp level would meet another dither state. With +release=250 the model wakes
-  up at the chain's instant; a test checks that the first code then comes two periods later.
-
+  At 256 samples a pass the two passes differed by up to 0.0235 LSB at tt, under three steps of
+  the reading from the 0.03 limit, hence 512; the Verilator run then took 21 CPU-seconds.
+- **Control bench.** Its ramp cases failed five times on codes that stepped back by one LSB from
+  one conversion to the next, which the dither does near a transition; judged within each dither
+  state (every fourth sample), with no step back of more than one LSB, they passed, and the
+  weight_clamps_swapped fault still failed them. The model's levels run needed the chain's release
+  at 250 ns (+release) so that each ramp level met the chain's dither state.
+- **The chain.** At tt (development run) first_valid read 13, model_agree 1 LSB and the power
+  753.99 uW. In the clean-clone `.ci/run` of commit 8fe499f at slow, one DC conversion of thirteen
+  read 632 among codes of 639 and 640: its stage-2 code was 16 where its neighbours read 31 and 32,
+  and first_valid read 19 against 16. The DC input puts the stage-2 residue on the threshold of
+  stage 2's 32-code decision at slow (W = 62.5), and the dither's states move it across that
+  threshold by quarter codes. Why the code came out 16 rather than 31 or 32 was not traced: the run
+  keeps no waveforms, and a decision, driver latch and read-back that disagree is a guess. The sine at tt read 56.76
+  dB against 58.14, six of its 32 codes one LSB apart. The dither is taken back out and the dnl
+  row is open again.
+- **What this shows about the converter.** A stage-2 residue within a small fraction of a code of
+  a decision threshold at slow can give a code far off, not the one-LSB error that the redundant
+  decision is there to absorb. Without the dither the chain's DC codes stayed within 2 LSB at every
+  corner (clean-clone run of commit eb19dc5, whose cells and logic this tree keeps), which says
+  nothing of other input levels. It is listed as open (stage2_threshold) until a bench sweeps the
+  residue across a threshold at slow and the cause is found.
 
 ## Crossed corners
 
