@@ -159,10 +159,14 @@ make test     # builds everything, routes the logic, runs the measurement tests,
 `make` alone lints and synthesises the control logic, builds its d_cosim model and the real-number
 model's Verilator executable (`make model`), and writes the GDS of the drawn cells from their Magic
 scripts. `make sine` runs the coherent sine at typical. CI runs `.ci/run`,
-which calls `make test` and prints its wall and CPU time. On a clean clone of commit eb19dc5 pinned to
-six cores it took 7147 s (119 minutes) of wall time and 404 CPU-minutes, over the 200 CPU-minutes
-aimed at (pending row ci_cpu); its only failure beyond the pending list was the dnl row, which this
-tree lists as open. The tree as it stands has not been through a whole CI run. Check out under a path in lowercase: ngspice lowercases the path of the
+which calls `make test` and prints its wall and CPU time. On a clean clone of commit 8fe499f pinned to
+six cores it took 6545 s (109 minutes) of wall time and 459 CPU-minutes, over the 200 CPU-minutes
+aimed at (pending row ci_cpu). Its only failure beyond the pending list was the wakeup row at slow
+(19 conversions), from the dither in normal conversions that this tree has taken back out (design
+notes, Model); its four faults were caught and the two drawn cells signed off. The tree as it
+stands has not been through a whole CI run: its logic, cells and chain are those of commit eb19dc5,
+whose clean-clone run met every row outside the pending list but dnl, and its model was run at each
+corner alone (figures above). Check out under a path in lowercase: ngspice lowercases the path of the
 logic's d_cosim model, and the chain stops when it has capitals.
 
 Runs outside CI, whose results are recorded in the design notes:

@@ -898,6 +898,19 @@ evaluation an iteration, set by the clock and logic edges, not by the step or tr
 7 and itl4 40 moved nothing in a 700 ns stretch; method=gear took 37 % more points). The model's
 66 runs take another fifth, most of it in netlist expansion and the amplifier deck.
 
+### The run of this round
+
+`.ci/run` on a clean clone of commit 8fe499f (the dither in normal conversions, since taken back),
+pinned to six cores with CI=true and a read-only copy of shared/ beside it, took 6545 s of wall
+time and 27,156 s user plus 390 s system CPU, 459 CPU-minutes. bampipe.toml failed on the wakeup
+row at slow alone (19 conversions, the dither's wrong DC code, notes under Model), its other misses
+all on the pending list; its four faults were caught (774 s); cmp2.toml and resamp.toml signed off.
+By the run folders' file times (one run a core): chain 7927 CPU-s (2642 a corner), model 6139 (97 a
+run, its ramp at 512 samples an LSB), resamp 2649, sine 2452 a half, cmp2ofs 2318, resampofs 1478,
+cdac2 544, cmpofs 491, the other block decks 506. Against the run of commit eb19dc5 the model cost
+41 CPU-seconds a run more (a ramp 64 times longer, 6 runs in parallel on six cores), and the sine's
+two halves about 1400 more than its one deck.
+
 ### Where the rest goes: netlist expansion and the floor
 
 - **Netlist expansion grows faster than the device count.** Each of the kit's MOSFETs is a
