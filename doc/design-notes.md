@@ -908,7 +908,7 @@ all on the pending list; its four faults were caught (774 s); cmp2.toml and resa
 By the run folders' file times (one run a core): chain 7927 CPU-s (2642 a corner), model 6139 (97 a
 run, its ramp at 512 samples an LSB), resamp 2649, sine 2452 a half, cmp2ofs 2318, resampofs 1478,
 cdac2 544, cmpofs 491, the other block decks 506. Against the run of commit eb19dc5 the model cost
-41 CPU-seconds a run more (a ramp 64 times longer, 6 runs in parallel on six cores), and the sine's
+42 CPU-seconds a run more (a ramp 128 times longer, six runs in parallel on six cores), and the sine's
 two halves about 1400 more than its one deck.
 
 ### Where the rest goes: netlist expansion and the floor
