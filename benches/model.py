@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import itertools
 import math
 import os
 import re
@@ -736,17 +737,6 @@ def model_ramp_codes(parameters, levels_volts, workdir, first_period):
 
 # FIGURES
 
-def code_density(codes, lowest=0, highest=1023):
-    """DNL and INL of each inner code (lowest+1 .. highest-1) from a ramp's codes, in LSB.
-    INL is the running sum of the DNL, from the end-point line."""
-    counts = [0] * (highest - lowest + 1)
-    for code in codes:
-        if not lowest <= code <= highest:
-            raise BenchError(f"code {code} outside {lowest}..{highest}")
-        counts[code - lowest] += 1
-    return density_from_counts(counts)
-
-
 def density_from_counts(counts):
     """DNL and INL of each inner code from a ramp's histogram (a count for every code)."""
     counts = list(counts)
@@ -867,7 +857,7 @@ def density_figures(histograms):
         raise BenchError("the passes' histograms differ in length")
     dnl, inl, counts = density_from_counts([sum(column) for column in zip(*histograms)])
     apart = [density_from_counts(counts)[0] for counts in histograms]
-    phase_diff = max(abs(first - second) for one in apart for other in apart
+    phase_diff = max(abs(first - second) for one, other in itertools.combinations(apart, 2)
                      for first, second in zip(one, other))
     return dnl, inl, counts, phase_diff
 

@@ -38,15 +38,11 @@ def test_sndr_rejects_a_bin_outside_the_record():
 
 # CODE DENSITY
 
-def ramp_histogram_codes(counts):
-    return [code for code, count in enumerate(counts) for _ in range(count)]
-
-
 def test_dnl_of_a_missing_and_a_double_code():
     counts = [8] * 1024
     counts[300] = 0
     counts[301] = 16
-    dnl, inl, histogram = model.code_density(ramp_histogram_codes(counts))
+    dnl, inl, histogram = model.density_from_counts(counts)
     assert histogram == counts
     assert dnl[300 - 1] == pytest.approx(-1.0)
     assert dnl[301 - 1] == pytest.approx(1.0)
@@ -59,7 +55,7 @@ def test_dnl_of_a_wide_code_is_positive_and_scales():
     counts = [8] * 1024
     counts[700] = 12
     counts[701] = 4
-    dnl, _, _ = model.code_density(ramp_histogram_codes(counts))
+    dnl, _, _ = model.density_from_counts(counts)
     assert dnl[699] == pytest.approx(0.5)
     assert dnl[700] == pytest.approx(-0.5)
 
@@ -68,12 +64,7 @@ def test_dnl_needs_both_end_codes():
     counts = [8] * 1024
     counts[0] = 0
     with pytest.raises(BenchError):
-        model.code_density(ramp_histogram_codes(counts))
-
-
-def test_dnl_rejects_a_code_out_of_range():
-    with pytest.raises(BenchError):
-        model.code_density([0, 1, 1024])
+        model.density_from_counts(counts)
 
 
 def test_worst_keeps_the_sign_in_both_orders():
