@@ -29,7 +29,7 @@ in Magic and simulated as their extracted netlists wherever they appear; every o
 schematic with estimated wire loads. The control logic is routed by the kit's stock ORFS. Every figure
 below comes from one `.ci/run` on a clean clone of commit eb19dc5 pinned to six cores (`signoff run`
 of the three configurations), unless marked otherwise. The model's rows come from `signoff sim
-signoff/bampipe.toml model --corner X` at each corner on this tree's model (Verilator build,
+signoff/bampipe.toml model --corner X` at each corner on the model of commit 329437b (Verilator build,
 mended testbench reset, DNL read to 1/512 LSB, cdac2's bits from their own runs; design notes,
 Model), on the cells and logic of eb19dc5, which this tree keeps. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and
 fast (ff, 1.98 V, 105 C).

@@ -550,6 +550,9 @@ The first column is the run without mismatch.
   transistor ramp at each corner (model_agree: `extract_parameters` and `model_ramp_codes` of this
   tree on the header and netlist of the chain's runs of commit eb19dc5, whose cells this tree
   keeps).
+- **The bit runs first read nothing.** The amplifier deck saves only a few vectors, so the first
+  cut's ratios over v(xcdac2.bKs) were empty and ngspice stopped on them; the bottom plates are now
+  saved too.
 - **A test fixture of unequal values (review case D6).** Every block of the fixture gives its own
   values: the two comparators differ, the stage-1 scales differ at each held input, each cdac2 bit
   and side has its own weight. Three slips were each made on a copy of the bench and each failed
@@ -566,8 +569,8 @@ and 20 draws):
 | slow | 55.75 | -0.50 to +0.63 | -0.23 to +0.41 | 5 | 0.008 to 0.016 |
 | fast | 55.92 | +0.31 to +0.68 | -0.34 to +0.31 | 3 | 0.008 to 0.016 |
 
-At 256 samples an LSB a pass, as this tree reads it (the same command on this tree, development
-runs): sndr 55.93, 55.75 and 55.92 dB; dnl +0.40 to +0.83 LSB at tt (draw 12 at 0.826), -0.50 to
+At 256 samples an LSB a pass, as this tree reads it (the same command on commit 329437b,
+development runs): sndr 55.93, 55.75 and 55.92 dB; dnl +0.40 to +0.83 LSB at tt (draw 12 at 0.826), -0.50 to
 +0.63 at slow and +0.31 to +0.68 at fast; weight_error as above; dnl_phase_diff_lsb 0.004 to 0.008
 at every corner, 0.022 from its limit, over five steps of 1/256.
 
