@@ -30,11 +30,18 @@ DC_VOLTS = 0.2137
 SETTLED_AFTER_RELEASE = 20
 POWER_AFTER_RELEASE = (14, 24)   # normal conversions for the power figure, in periods after release
 LAST_DC_PERIOD = 25              # release period 2, then SETTLED_AFTER_RELEASE and four codes
-RAMP_VOLTS = 0.78
+RAMP_VOLTS = 0.8
 RAMP_POINTS = 8
 RAMP_FIRST_PERIOD = LAST_DC_PERIOD + 1
-# pd seen two clk_samp edges later parks the slot after the last ramp sample
-PD_RISE_PERIOD = RAMP_FIRST_PERIOD + RAMP_POINTS - 2
+
+# THRESHOLD SWEEP
+# After the ramp, inputs 0.05 mV apart across the stage-1 MSB threshold, which the circuit's
+# symmetry puts at zero input. A decision this close to its threshold regenerates longest.
+SWEEP_POINTS = 13
+SWEEP_STEP_VOLTS = 0.05e-3
+SWEEP_FIRST_PERIOD = RAMP_FIRST_PERIOD + RAMP_POINTS
+# pd seen two clk_samp edges later parks the slot after the last sweep sample
+PD_RISE_PERIOD = SWEEP_FIRST_PERIOD + SWEEP_POINTS - 2
 IDLE_PERIODS = (PD_RISE_PERIOD + 4, PD_RISE_PERIOD + 8)   # clk_bit stopped from PD_RISE_PERIOD + 3
 IDEAL_RAMP_SPAN = 2 * RAMP_VOLTS / LSB_VOLTS
 
@@ -71,14 +78,20 @@ def ramp_level(index):
     return -RAMP_VOLTS + 2 * RAMP_VOLTS * index / (RAMP_POINTS - 1)
 
 
+def sweep_level(index):
+    return (index - (SWEEP_POINTS - 1) / 2) * SWEEP_STEP_VOLTS
+
+
 def input_steps():
     """(time, differential volts) corners of the deck's piecewise-linear input: the DC level
-    through the wake-up, then one ramp level a period."""
+    through the wake-up, then one ramp level a period, then one sweep level a period."""
+    levels = [ramp_level(index) for index in range(RAMP_POINTS)]
+    levels += [sweep_level(index) for index in range(SWEEP_POINTS)]
     points = [(0.0, DC_VOLTS)]
-    for index in range(RAMP_POINTS):
+    for index, level in enumerate(levels):
         start = period_start(RAMP_FIRST_PERIOD + index - 1) + INPUT_STEP_AFTER_C0_NS
         points.append((start, points[-1][1]))
-        points.append((start + 1.0, ramp_level(index)))
+        points.append((start + 1.0, level))
     return points
 
 
@@ -147,16 +160,30 @@ def first_valid(codes, release_ns, last_dc_period):
     return math.ceil((dc[start][0] - release_ns) / PERIOD_NS), settled
 
 
-def ramp_points(by_period):
-    wanted = [RAMP_FIRST_PERIOD + index for index in range(RAMP_POINTS)]
+def ramp_points(by_period, first=RAMP_FIRST_PERIOD, count=RAMP_POINTS):
+    wanted = [first + index for index in range(count)]
     missing = [period for period in wanted if period not in by_period]
     if missing:
-        raise BenchError(f"no code for ramp periods {missing}")
+        raise BenchError(f"no code for periods {missing}")
     return [by_period[period] for period in wanted]
 
 
 def ramp_codes(codes):
     return ramp_points({sample_period(time): code for time, code, _ in codes})
+
+
+def sweep_codes(codes):
+    return ramp_points({sample_period(time): code for time, code, _ in codes},
+                       SWEEP_FIRST_PERIOD, SWEEP_POINTS)
+
+
+def sweep_error(codes):
+    """Largest distance of a sweep code from the sweep's median code, in LSB. The sweep spans
+    under half an LSB, so every code should be within one of the others."""
+    if len(codes) < 3:
+        raise BenchError("a sweep needs three codes at least")
+    middle = statistics.median(codes)
+    return max(abs(code - middle) for code in codes)
 
 
 def ramp_figures(ramp):
@@ -210,7 +237,8 @@ quit
 
 
 def pwl(points):
-    return " ".join(f"{time:.3f}n {volts:.5f}" for time, volts in points)
+    # microvolts, for the sweep's 25 uV a side
+    return " ".join(f"{time:.3f}n {volts:.7f}" for time, volts in points)
 
 
 def input_sources(points):
@@ -371,6 +399,9 @@ def main():
         ramp = ramp_codes(codes)
         inl, span = ramp_figures(ramp)
         stages = ramp_points(stage_codes(text))
+        sweep = sweep_codes(codes)
+        sweep_stages = ramp_points(stage_codes(text), SWEEP_FIRST_PERIOD, SWEEP_POINTS)
+        sweep_lsb = sweep_error(sweep)
         analog_uw, analog_ua = supply_figures(measures, vdd)
         logic_run_uw, logic_pd_uw = logic_share(text, workdir, corner)
         power_uw = analog_uw + logic_run_uw
@@ -386,6 +417,7 @@ def main():
     print(f"first_valid = {wake}")
     print(f"ramp_inl_lsb = {inl:.3f}")
     print(f"ramp_span_pct = {span:.2f}")
+    print(f"threshold_error_lsb = {sweep_lsb:g}")
     print(f"power_uw = {power_uw:.2f}")
     print(f"pd_ua = {pd_ua:.4f}")
     print(f"power_transistors_uw = {analog_uw:.2f}")
@@ -405,6 +437,10 @@ def main():
         print(f"ramp_code_{index} = {code}")
         print(f"ramp_stage1_{index} = {first}")
         print(f"ramp_stage2_{index} = {second}")
+    for index, (code, (first, second)) in enumerate(zip(sweep, sweep_stages)):
+        print(f"sweep_code_{index} = {code}")
+        print(f"sweep_stage1_{index} = {first}")
+        print(f"sweep_stage2_{index} = {second}")
     # wake-up readings at the four dither states (review case S3)
     for forced, dither, reading in readings[-8:]:
         print(f"reading_{forced}_dither{dither} = {reading}")

@@ -126,13 +126,18 @@ def test_release_period_first_sample_after_release():
 def test_input_steps_levels_and_order():
     steps = chain.input_steps()
     assert steps[0] == (0.0, pytest.approx(chain.DC_VOLTS))
-    assert steps[2][1] == pytest.approx(-chain.RAMP_VOLTS)
-    assert steps[-1][1] == pytest.approx(chain.RAMP_VOLTS)
+    assert steps[2][1] == pytest.approx(-0.8)
     levels = [volts for _, volts in steps[2::2]]
-    assert levels == sorted(levels)
+    ramp, sweep = levels[:chain.RAMP_POINTS], levels[chain.RAMP_POINTS:]
+    assert ramp[-1] == pytest.approx(0.8)
+    assert ramp == sorted(ramp)
+    # the sweep: 0.05 mV steps, centred on zero input
+    assert len(sweep) == chain.SWEEP_POINTS
+    assert [b - a for a, b in zip(sweep, sweep[1:])] == [pytest.approx(0.05e-3)] * (len(sweep) - 1)
+    assert sweep[len(sweep) // 2] == pytest.approx(0.0, abs=1e-12)
     # each level is in place before the sampling instant of its period, and the DC level
     # holds through the last DC sample
-    for index in range(chain.RAMP_POINTS):
+    for index in range(chain.RAMP_POINTS + chain.SWEEP_POINTS):
         change = steps[2 * index + 1][0]
         sample = chain.period_start(chain.RAMP_FIRST_PERIOD + index) + chain.SAMPLE_AFTER_C0_NS
         previous = chain.period_start(chain.RAMP_FIRST_PERIOD + index - 1) + chain.SAMPLE_AFTER_C0_NS
@@ -155,8 +160,9 @@ def test_deck_codes_before_power_down():
     text = chain.chain_deck("header.spice", "cells.spice", 1.8, "slow")
     assert deck_end_ns(text) >= chain.idle_window()[1]
     assert ".param tco=2.7n" in text
-    last_sample = chain.RAMP_FIRST_PERIOD + chain.RAMP_POINTS - 1
-    # pd reaches the slot logic two clk_samp edges after it rises: after the last ramp slot began
+    last_sample = chain.SWEEP_FIRST_PERIOD + chain.SWEEP_POINTS - 1
+    assert last_sample == chain.RAMP_FIRST_PERIOD + chain.RAMP_POINTS + chain.SWEEP_POINTS - 1
+    # pd reaches the slot logic two clk_samp edges after it rises: after the last sweep slot began
     pd_rise = chain.period_start(chain.PD_RISE_PERIOD) + chain.INPUT_STEP_AFTER_C0_NS
     assert chain.period_start(last_sample - 1) < pd_rise < chain.period_start(last_sample + 1)
     assert chain.idle_window()[0] > code_time(last_sample + 1)
@@ -222,3 +228,35 @@ def test_run_window_spans_ten_periods_after_release():
 def test_deck_runs_past_a_clk_samp_edge_after_the_idle_window():
     # clk_samp falls in c3 of each period, 21.875 ns after c0
     assert chain.deck_end() > chain.idle_window()[1] + chain.SAMPLE_AFTER_C0_NS
+
+
+def test_sweep_levels_resolved_in_the_deck():
+    # each side moves by 25 uV a sweep step, which the deck's input sources must carry
+    text = chain.chain_deck("header.spice", "cells.spice", 1.8, "tt")
+    sources = chain.input_sources([(0.0, chain.sweep_level(0)), (1.0, chain.sweep_level(1))])
+    assert "0.8998500" in sources and "0.8998750" in sources
+    assert "0.9001500" in text
+
+
+def test_sweep_error_known_answer_and_order():
+    steady = [512, 512, 511, 511, 511, 510, 511]
+    assert chain.sweep_error(steady) == pytest.approx(1.0)
+    # a conversion that loses a decision stands far from the others, wherever it falls
+    lost = [512, 512, 16, 511, 511, 511, 511]
+    assert chain.sweep_error(lost) == pytest.approx(495.0)
+    assert chain.sweep_error(lost[::-1]) == pytest.approx(495.0)
+    assert chain.sweep_error([520, 511, 511, 511, 511]) == pytest.approx(9.0)
+    assert chain.sweep_error([511, 511, 511, 511, 502]) == pytest.approx(9.0)
+
+
+def test_sweep_error_needs_codes():
+    with pytest.raises(chain.BenchError):
+        chain.sweep_error([511, 512])
+
+
+def test_sweep_codes_missing_period_fails():
+    codes = [(code_time(chain.SWEEP_FIRST_PERIOD + index), 511, 0) for index in range(chain.SWEEP_POINTS - 1)]
+    with pytest.raises(chain.BenchError):
+        chain.sweep_codes(codes)
+    codes.append((code_time(chain.SWEEP_FIRST_PERIOD + chain.SWEEP_POINTS - 1), 16, 0))
+    assert chain.sweep_codes(codes)[-1] == 16
