@@ -45,11 +45,12 @@ xbp1 p1_src 0 0 vdds vdds ptr1_1 sky130_fd_sc_hd__buf_2
 xbp0 p0_src 0 0 vdds vdds ptr1_0 sky130_fd_sc_hd__buf_2
 
 * DECISIONS
-* return-to-zero pulses 1.5 ns into the high halves of c4..c8: up, down, down, up, up
+* return-to-zero pulses 1.5 ns into the high halves of c4..c8: up, down, none, up, up.
+* Bit 2 gets no decision, as when cmp1 is still regenerating when clk falls, and must
+* take D by default.
 vdp dp_src 0 pwl(0 0 46.5n 0 46.6n {vdd} 48.4n {vdd} 48.5n 0
 + 65.25n 0 65.35n {vdd} 67.15n {vdd} 67.25n 0 71.5n 0 71.6n {vdd} 73.4n {vdd} 73.5n 0)
-vdn dn_src 0 pwl(0 0 52.75n 0 52.85n {vdd} 54.65n {vdd} 54.75n 0
-+ 59n 0 59.1n {vdd} 60.9n {vdd} 61n 0)
+vdn dn_src 0 pwl(0 0 52.75n 0 52.85n {vdd} 54.65n {vdd} 54.75n 0)
 xbdp dp_src 0 0 vdds vdds dp sky130_fd_sc_hd__buf_2
 xbdn dn_src 0 0 vdds vdds dn sky130_fd_sc_hd__buf_2
 
@@ -74,7 +75,7 @@ cprobe_n probe_n 0 95f
 
 .save v(topp) v(topn) v(dp) v(dn) v(q1_4) v(q1_3) v(q1_2) v(q1_1) v(q1_0) v(probe_p) v(vcm)
 .save v(vrefp) v(vrefn) v(xdut.xbit0.vcm_gate) v(xdut.xbit4.vcm_gate) v(clk) v(trk)
-.save i(vdd) i(vrp_src) i(vcm_src) i(vrn_src) v(vdd)
+.save i(vdd) i(vrp_src) i(vcm_src) i(vrn_src) v(vdd) v(xdut.bottom2p) v(xdut.bottom2n)
 .tran 0.1n 104n
 .control
 run
@@ -94,6 +95,18 @@ meas tran qc1 find v(q1_1) at=95n
 meas tran qc0 find v(q1_0) at=95n
 let q1_code = 16*(qc4 gt 0.9) + 8*(qc3 gt 0.9) + 4*(qc2 gt 0.9) + 2*(qc1 gt 0.9) + (qc0 gt 0.9)
 print q1_forced q1_code
+
+* UNDECIDED BIT
+* bit 2's bottom plates against the references that its read-back names, settled
+meas tran qu2 find v(q1_2) at=95n
+meas tran bu2p find v(xdut.bottom2p) at=95n
+meas tran bu2n find v(xdut.bottom2n) at=95n
+meas tran vrp_u find v(vrefp) at=95n
+meas tran vrn_u find v(vrefn) at=95n
+let up_v = max(abs(bu2p - vrn_u), abs(bu2n - vrp_u))
+let down_v = max(abs(bu2p - vrp_u), abs(bu2n - vrn_u))
+let undecided_v = (qu2 gt 0.9)*up_v + (qu2 le 0.9)*down_v
+print undecided_v
 
 * ALPHA
 * from the settled end of the conversion: 7 units net subtracted

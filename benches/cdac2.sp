@@ -42,9 +42,11 @@ vrst rst_src 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 20.25n 0 20.35n {vdd} 76.5n {vdd} 7
 + 126.6n {vdd} 176.5n {vdd} 176.6n 0 226.5n 0 226.6n {vdd} 276.5n {vdd} 276.6n 0 326.5n 0
 + 326.6n {vdd} 376.5n {vdd} 376.6n 0 426.5n 0 426.6n {vdd})
 xbrst rst_src 0 0 vstim vstim rst2 sky130_fd_sc_hd__buf_2
+* In conversion 3 bit 3 gets no decision, as when cmp2 is still regenerating when clk falls,
+* and must take D by default.
 ven en_src 0 pwl(0 {vdd} 7.75n {vdd} 7.85n 0 76.5n 0 76.6n {vdd} 120.25n {vdd} 120.35n 0
 + 176.5n 0 176.6n {vdd} 220.25n {vdd} 220.35n 0 276.5n 0 276.6n {vdd} 320.25n {vdd} 320.35n 0
-+ 376.5n 0 376.6n {vdd} 420.25n {vdd} 420.35n 0)
++ 376.5n 0 376.6n {vdd} 395.25n {vdd} 395.35n 0 401.5n 0 401.6n {vdd} 420.25n {vdd} 420.35n 0)
 xben en_src 0 0 vstim vstim en2 sky130_fd_sc_hd__buf_2
 vp6 p6_src 0 pwl(0 {vdd} 7.75n {vdd} 7.85n 0 76.5n 0 76.6n {vdd} 82.75n {vdd} 82.85n 0 176.5n 0
 + 176.6n {vdd} 182.75n {vdd} 182.85n 0 276.5n 0 276.6n {vdd} 282.75n {vdd} 282.85n 0 376.5n 0
@@ -99,10 +101,11 @@ xr0 q2_0 0 0 vstim vstim r0 sky130_fd_sc_hd__buf_2
 
 .save v(t2p) v(t2n) v(dp) v(dn) v(clk) v(smp2) v(rst2) v(vdd)
 .save v(q2_6) v(q2_5) v(q2_4) v(q2_3) v(q2_2) v(q2_1) v(q2_0) v(xdut.dap) v(xdut.dbn)
+.save v(xdut.b3p) v(xdut.b3n) v(vrefp) v(vrefn)
 * a bounded step: a long step ending on a logic edge stops the run
 * the default truncation tolerance let regeneration steps of 0.5 ns flip decisions at slow
 .options trtol=1
-.tran 100p 381.5n 0 0.5n
+.tran 100p 426n 0 0.5n
 .control
 run
 let vd = v(t2p) - v(t2n)
@@ -111,7 +114,7 @@ let vh = v(vdd)[0]/2
 
 * CODE STEP
 * the 1-unit capacitor switches on the decision in c1; both sides read in reset;
-* conversions 0-2 (the run stops at the first decision of conversion 3)
+* conversions 0-2
 meas tran vb0 find vd at=112.35n
 meas tran va0 find vd at=118.65n
 meas tran vb1 find vd at=212.35n
@@ -190,5 +193,17 @@ print d2 d2_expected d2_error d2_input_codes
 let wsum = 32*(2*(b6 gt vh)-1) + 16*(2*(b5 gt vh)-1) + 8*(2*(b4 gt vh)-1) + 4*(2*(b3 gt vh)-1) + 2*(2*(b2 gt vh)-1) + (2*(b1 gt vh)-1)
 let q_swing_mv = 1000*(vs0 - vf0)/wsum
 print q_swing_mv
+
+* UNDECIDED BIT
+* bit 3 of conversion 3: its bottom plates against the references that its read-back names
+meas tran qu3 find v(q2_3) at=425.75n
+meas tran bu3p find v(xdut.b3p) at=425.75n
+meas tran bu3n find v(xdut.b3n) at=425.75n
+meas tran vrp_u find v(vrefp) at=425.75n
+meas tran vrn_u find v(vrefn) at=425.75n
+let up_v = max(abs(bu3p - vrn_u), abs(bu3n - vrp_u))
+let down_v = max(abs(bu3p - vrp_u), abs(bu3n - vrn_u))
+let undecided_v = (qu3 gt vh)*up_v + (qu3 le vh)*down_v
+print undecided_v
 .endc
 .end

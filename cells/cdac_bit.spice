@@ -30,7 +30,25 @@ xforce force frc set_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xforce_up up_n pointer force vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xforce_down down_n pointer_n force vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* ARMED LATCH AND DEFAULT
+* A decision that comes after clk falls is dropped, and a bit left at vcm reads back as D,
+* so the bit takes D once its pointer has moved on with neither latch set.
+* armed: pointed at while clk was high since the last reset; the reset PMOS must beat the keeper at slow
+xarm_reset armed_n rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xarm_set armed_n pointer decide_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_n armed armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_p armed armed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xarm_keep_n armed_n armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_keep_p armed_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* default D: armed, no longer pointed at, U not set; 1 um sets D 0.5 ns after clk falls at slow
+xdefault_ptr default_a pointer_n set_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdefault_arm default_b armed default_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdefault_up down_n up_n default_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * U LATCH
+* cleared whenever D is set, so that a U latch left half set by a decision at the clk edge
+* resolves against the default and both latches are never set together
+xup_clear up_n down_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xup_reset up_n rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xup_n q up_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xup_p q up_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -122,4 +140,12 @@ cw_vcm_on vcm_on vss 1f
 * 10 um
 cw_vcm_gate vcm_gate vss 2f
 * 20 um to both vcm switches
+cw_armed_n armed_n vss 0.5f
+* 5 um
+cw_armed armed vss 0.5f
+* 5 um
+cw_default_a default_a vss 0.2f
+* 2 um
+cw_default_b default_b vss 0.2f
+* 2 um
 .ends

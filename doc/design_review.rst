@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before circuit work (cases R and S), once more on the first cut, the
 whole converter on schematic transistors (cases C), and once on the built converter with its drawn
 cells, model, routed logic and datasheet (cases D). Each review worked concrete failing cases through
-the plan or the circuits. Every case is kept here with the test or run that covers it. A case whose
-part is not built yet stands in signoff/pending until that part lands.
+the plan or the circuits. Cases E are faults found in the converter after those reviews. Every case
+is kept here with the test or run that covers it. A case whose part is not built yet stands in
+signoff/pending until that part lands.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +244,9 @@ part is not built yet stands in signoff/pending until that part lands.
      - open: ctrl cases for pd during the wake-up, a one-period pulse and an early release; output
        arrivals from the routed timing
      - pending row review_d10
+   * - E1
+     - At slow a decision within about 0.1 mV of its threshold comes after clk falls: the bit stays
+       at vcm but reads back D
+     - serious
+     - an undecided bit takes D once its pointer moves on
+     - own rows threshold, stage1_undecided, stage2_undecided

@@ -97,6 +97,38 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   amplifier (precharging) themselves, on the stimulus supply: alpha 0.939 at tt and 0.929 at fast
   (Cp1 188 fF at tt).
 
+- **Decisions near a threshold were lost at slow (own rows threshold, stage1_undecided and
+  stage2_undecided).** At slow cmp1 regenerates slowly from a small input: with the top plates within
+  about 0.1 mV of a threshold it had not decided when clk fell, 2.95 ns after it rose. The driver
+  latches only take a decision while clk is high, so neither latch of the pointed bit set. Its
+  capacitor stayed at vcm while its read-back said D, and the code lost half that bit's weight. The
+  chain's new threshold sweep showed it (`signoff sim signoff/bampipe.toml chain --corner slow` on
+  commit 00f03f3): inputs of -0.3 to +0.3 mV read 16, 512, 512, 512, 32, 16, 16, 16, 16, 510, 511,
+  511, 511, a threshold error of 494 LSB. The ramp deck and the DC level had never come near a
+  threshold, and cmp1's deck times a 1 mV input alone. cdac2 uses the same cell, so stage 2 had the
+  same hole (pending item stage2_threshold). No comparator can close the window, only narrow it, so
+  the driver now decides for itself: an armed latch records that the bit was pointed at while clk
+  was high, and once the pointer has moved on with neither latch set, the bit takes D. The array
+  then matches the read-back, and the error is that of a comparison within the window, under one
+  stage-2 code. A PMOS clears U whenever D is set, so a U latch left half set by a decision at the
+  clk edge resolves against the default and the two latches are never set together. On the cell as
+  kept (chain at each corner, development runs of this change on commit 00f03f3) the sweep reads
+  512 and 511 at slow (threshold_error_lsb 1), 512 at tt (0) and 511 to 513 at fast (1). The cdac1
+  deck now gives bit 2 no decision and the cdac2 deck withholds cmp2's enable for bit 3 of one
+  conversion; each bit ends on D's references within 2 uV at cdac1 and 35 uV at cdac2 against
+  0.45 V for a bit left at vcm (tt, slow and fast). The default fires about 0.5 ns after clk falls
+  at slow and leaves the MSB's step 2.6 ns to settle. The extra load on the latch nodes moved the
+  settling rows at slow from 1.12 to 1.31 LSB (16-unit step) and 1.36 to 1.50 LSB (8-unit step),
+  and the transistors' power at tt from 321 to 332 uW, all of it from vdd (chain). One stage-2
+  decision of the ramp at slow (bit 3 of the +0.114 V point) comes 2.3 ns after clk rises and sets
+  its latch 0.2 ns before clk falls. On commit 00f03f3 the chain deck read stage-2 code 40 there
+  run whole and 39 stopped at 3230 ns; with this change it reads 39 both ways. That ramp code is
+  580 or 579 by the step sequence alone.
+- **The armed latch did not reset at slow.** Its first reset PMOS, 0.42 um wide, lost to the
+  0.42/1 keeper NMOS at ss and -40 C and left the latch node at 0.5 V, so every bit took D as soon
+  as rst1 fell (cdac1 deck at slow: q1 read right but the 16-unit step 156 LSB off). The reset
+  PMOS and the U-clearing PMOS are now 0.84 um, as the driver latches' own reset devices.
+
 ## Comparators (cmp1, cmp2)
 
 - **The losing output rose to 0.5 V at fast** with a plain inverter buffer, because both latch nodes
