@@ -210,8 +210,24 @@ def unknown_bits(records, window):
     return sum(count for time, count in records if window[0] <= time <= window[1])
 
 
-def core_deck(title, header, netlist, corner, stimulus, end_ns, control, max_step_ns=MAX_STEP_NS):
-    """A deck of the core with its hookup, the given stimulus lines and .control lines."""
+SUPPLY_VOLTS = {"vdd": "{vdd}", "vdds": "{vdd}", "vrefp_src": "1.35", "vcm_src": "0.9", "vrefn_src": "0.45"}
+
+
+def supply_sources(ramp_ns=None):
+    """The macro's vdd, the stimulus supply vdds and the three references, held from the start or
+    ramped from 0 V over ramp_ns. The macro has its own vdd, so that the stimulus and the logic
+    stand-in buffers are not counted."""
+    if ramp_ns is None:
+        return "\n".join(f"{name} {name} 0 {volts}" for name, volts in SUPPLY_VOLTS.items())
+    if ramp_ns <= 0:
+        raise BenchError("a supply ramp needs a length")
+    return "\n".join(f"{name} {name} 0 pwl(0 0 {ramp_ns:g}n {volts})" for name, volts in SUPPLY_VOLTS.items())
+
+
+def core_deck(title, header, netlist, corner, stimulus, end_ns, control, max_step_ns=MAX_STEP_NS,
+              supplies=None, tran_options=""):
+    """A deck of the core with its hookup, the given supplies (held by default), stimulus lines
+    and .control lines."""
     tco = CLOCK_TO_OUTPUT_NS.get(corner)
     if tco is None:
         raise BenchError(f"no clock-to-output figure for corner {corner!r}")
@@ -221,12 +237,14 @@ def core_deck(title, header, netlist, corner, stimulus, end_ns, control, max_ste
 .include {netlist}
 .include {ROOT / 'cells' / 'bampipe_core.spice'}
 .param tco={tco}n
+* SUPPLIES
+{supplies or supply_sources()}
 {hookup}
 * STIMULUS
 {stimulus}
 * device bypass: at tt the same ramp codes and weight as without it, and a third less device load time
 .options klu trtol=1 bypass=1
-.tran {max_step_ns}n {end_ns:.1f}n
+.tran {max_step_ns}n {end_ns:.1f}n{tran_options}
 .control
 run
 {control}
@@ -259,14 +277,18 @@ def run_window():
     return (period_start(first + POWER_AFTER_RELEASE[0]), period_start(first + POWER_AFTER_RELEASE[1]))
 
 
-def logic_share(text, workdir, corner):
-    """Power of the routed logic in uW over the active and the idle window, replayed from the
-    deck's record of the logic's inputs."""
+def logic_windows(text, workdir, corner, windows):
+    """Power of the routed logic in uW over each named window, replayed from the deck's record of
+    the logic's inputs."""
     try:
-        powers = logic_power.logic_power(text, {"run": run_window(), "pd": idle_window()},
-                                         workdir / "logic", corner)
+        return logic_power.logic_power(text, windows, workdir / "logic", corner)
     except logic_power.PowerError as error:
         raise BenchError(f"logic: {error}") from None
+
+
+def logic_share(text, workdir, corner):
+    """Power of the routed logic in uW over the active and the idle window."""
+    powers = logic_windows(text, workdir, corner, {"run": run_window(), "pd": idle_window()})
     return powers["run"], powers["pd"]
 
 
@@ -314,14 +336,23 @@ def run_ngspice(decks, workdir):
     return logs
 
 
-def supply_figures(measures, vdd):
-    names = ["idd_pd", "irefp_pd", "icm_pd", "irefn_pd", "idd_run", "irefp_run", "icm_run", "irefn_run"]
+def idle_current_ua(measures, window="pd"):
+    """Current of the macro's vdd and its three references over a window, in uA."""
+    names = [f"{name}_{window}" for name in ("idd", "irefp", "icm", "irefn")]
     missing = [name for name in names if name not in measures]
     if missing:
         raise BenchError(f"measures missing: {missing}")
     # source currents flow into the positive terminal: a supply that delivers reads negative
-    pd_ua = 1e6 * (-measures["idd_pd"] + abs(measures["irefp_pd"]) + abs(measures["icm_pd"])
-                   + abs(measures["irefn_pd"]))
+    idd, irefp, icm, irefn = (measures[name] for name in names)
+    return 1e6 * (-idd + abs(irefp) + abs(icm) + abs(irefn))
+
+
+def supply_figures(measures, vdd):
+    names = ["idd_run", "irefp_run", "icm_run", "irefn_run"]
+    missing = [name for name in names if name not in measures]
+    if missing:
+        raise BenchError(f"measures missing: {missing}")
+    pd_ua = idle_current_ua(measures)
     power_uw = 1e6 * (-vdd * measures["idd_run"] - 1.35 * measures["irefp_run"]
                       - 0.9 * measures["icm_run"] - 0.45 * measures["irefn_run"])
     return power_uw, pd_ua

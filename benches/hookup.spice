@@ -1,12 +1,7 @@
-* The including deck defines inp_src, inn_src, rstn_src, pd_src, the parameter tco and the .tran.
+* The including deck defines the sources vdd, vdds, vrefp_src, vcm_src and vrefn_src, inp_src,
+* inn_src, rstn_src, pd_src, the parameter tco and the .tran.
 
-* SUPPLIES
-* The macro has its own vdd; stimulus and logic stand-in buffers use vdds so that they are not counted.
-vdd vdd 0 {vdd}
-vdds vdds 0 {vdd}
-vrefp_src vrefp_src 0 1.35
-vcm_src vcm_src 0 0.9
-vrefn_src vrefn_src 0 0.45
+* REFERENCE RESISTANCE
 rrefp vrefp_src vrefp 10
 rcm vcm_src vcm 10
 rrefn vrefn_src vrefn 10
