@@ -333,6 +333,7 @@ def stage2_deck(header, netlist, vdd, cycle=AMP_CYCLE_NS):
     conversion; each bit and side alone, from a current into its bottom plate."""
     level_points, switch_points = [], ["0 0"]
     amp_points, smp2_points, measures = ["0 0"], [f"0 {vdd}"], []
+    rst2_points = [f"0 {vdd}", f"0.5n {vdd}", "0.6n 0", "3.5n 0", f"3.6n {vdd}"]
     for index, level in enumerate(AMP_LEVELS):
         start = index * cycle
         rise = start + cycle - 19.0
@@ -345,6 +346,8 @@ def stage2_deck(header, netlist, vdd, cycle=AMP_CYCLE_NS):
         amp_points += [f"{rise:.2f}n 0", f"{rise + 0.1:.2f}n {vdd}",
                        f"{rise + 17.5:.2f}n {vdd}", f"{rise + 17.6:.2f}n 0"]
         smp2_points += [f"{rise + 12.5:.2f}n {vdd}", f"{rise + 12.6:.2f}n 0",
+                        f"{rise + 18:.2f}n 0", f"{rise + 18.1:.2f}n {vdd}"]
+        rst2_points += [f"{rise + 12.5:.2f}n {vdd}", f"{rise + 12.6:.2f}n 0",
                         f"{rise + 18:.2f}n 0", f"{rise + 18.1:.2f}n {vdd}"]
         measures.append(f"meas tran vi_{index} find vin1 at={rise - 1:.2f}n\n"
                         f"meas tran vo_{index} find vout2 at={rise + 14:.2f}n\n"
@@ -397,8 +400,9 @@ bamp amp 0 v = v(amp_src)*v(mode)
 bsmp2 smp2 0 v = v(smp2_src)*v(mode)
 * Every cdac2 driver is set once and reset before the first amplify cycle, so that its vcm
 * gate is boosted: unboosted, the vcm switches are off at slow and the floating bottom
-* plates gave the amplifier a memory of half the previous residue.
-vrst2 rst2_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 3.5n 0 3.6n {vdd})
+* plates gave the amplifier a memory of half the previous residue. rst2 then falls with smp2,
+* as in the converter, so that the dither takes state 0 once smp2 opens.
+vrst2 rst2_src 0 pwl({' '.join(rst2_points)})
 vclk2 clk2_src 0 pwl(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0)
 vptr2 ptr2_src 0 pwl(0 {vdd} 2.5n {vdd} 2.6n 0)
 vdp2 dp2_src 0 pwl(0 0 1.2n 0 1.3n {vdd} 1.8n {vdd} 1.9n 0)

@@ -25,11 +25,12 @@ xb1 b1p b1n clk ptr2_1 dp dn q2_1 rst2 vss vrefp vcm vrefn vdd vss cdac_bit
 xb0 b0p b0n clk ptr2_0 dp dn q2_0 rst2 vss vrefp vcm vrefn vdd vss cdac_bit
 
 * DITHER
-* two drivers preset through frc once smp2 opens, cleared while it is closed:
-* da moves only the p half unit, db only the n half unit, each by half a
-* reference step, so dth = 0..3 gives -2, -1, 0, +1 quarter codes
-xda dap dan_open vss dth1b vss vss qda smp2 frca vrefp vcm vrefn vdd vss cdac_bit
-xdb dbp_open dbn vss vdd vss vss qdb smp2 frcb vrefp vcm vrefn vdd vss cdac_bit
+* two drivers preset through frc once smp2 opens, cleared by rst2, which covers smp2's closing
+* and holds through power-down, where smp2 stays low and frc would otherwise act on a latch
+* pair in its power-up state: da moves only the p half unit, db only the n half unit, each by
+* half a reference step, so dth = 0..3 gives -2, -1, 0, +1 quarter codes
+xda dap dan_open vss dth1b vss vss qda rst2 frca vrefp vcm vrefn vdd vss cdac_bit
+xdb dbp_open dbn vss vdd vss vss qdb rst2 frcb vrefp vcm vrefn vdd vss cdac_bit
 xmd1bn dth1b dth_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; dth_1 inverter
 xmd1bp dth1b dth_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * sel = dth_1 AND NOT dth_0 (state 2, da at vcm)

@@ -250,3 +250,9 @@ signoff/pending until that part lands.
      - serious
      - an undecided bit takes D once its pointer moves on
      - own rows threshold, stage1_undecided, stage2_undecided
+   * - E2
+     - From power-up until the first release the dither drivers keep a latch pair in its power-up
+       state: 492 uA from vrefp into vrefn at tt
+     - serious
+     - the dither drivers are reset by rst2, which holds through power-down
+     - own rows pd_powerup, pd_powerup_fast

@@ -215,6 +215,23 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
      +0.16 mV (chain bench). The margin at fast is thin; the bound counts the corner's gain deviation twice
      (below). The same CI run read function_tt 56.67 dB against 58.01 dB before the change (32
      noise-free samples at tt, limit 55 dB); the cause of the 1.3 dB drop was not looked into.
+- **Power-down drew hundreds of microamps until the first release (own rows pd_powerup and
+  pd_powerup_fast).** The dither drivers were reset by smp2, which stays low in power-down, while
+  their force inputs (not smp2 and the dither state) act there. A latch pair that power-up left set
+  was never cleared: on the cells of commit 00f03f3 both latches of a driver switched vrefp and vrefn
+  onto one bottom plate, 492 uA at tt, which the new powerup bench counts once on each reference as
+  the chain counts its idle current (985 uA). With the PMOS that clears U (above, Stage-1 CDAC) the
+  forced U fought that PMOS instead: 184.5 uA at tt and 306.6 uA at fast, all from vdd (`signoff sim
+  signoff/bampipe.toml powerup` on commit b5a56db). The chain never saw it, because it measures
+  power-down only after conversions, when smp2 has cleared the drivers. The dither drivers are now
+  reset by rst2, which is high from c3 to c10, over smp2's c4 to c10, and through power-down, so
+  they take their dither state only once both have fallen at c11. The model's amplifier deck now
+  lowers rst2 with smp2 as the converter does, so that its dither still takes state 0 when smp2
+  opens. On this change (development runs, `signoff sim signoff/bampipe.toml powerup` and `cdac2`)
+  pd_powerup reads 1.75 uA at tt (0.97 uA of transistors after the ramp, 0.05 uA with the latch
+  pairs started set, and 0.785 uA of routed logic) and 24.96 uA at fast; dither_step reads 0.751 to
+  0.766 codes and dither_still 0.5 uV or less, as before. The bench takes two decks of 424 ns a
+  corner, about a minute each at tt alone, at tt and fast.
 - **The cdac2 deck read wrong at slow on its first conversion.** From the operating point the vcm
   switches' boosters are uncharged, so the bottom plates were not at vcm while sampling. The deck, like
   the converter's wake-up slot, lets every driver decide and reset once before it measures.
