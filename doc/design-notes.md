@@ -231,7 +231,11 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   pd_powerup reads 1.75 uA at tt (0.97 uA of transistors after the ramp, 0.05 uA with the latch
   pairs started set, and 0.785 uA of routed logic) and 24.96 uA at fast; dither_step reads 0.751 to
   0.766 codes and dither_still 0.5 uV or less, as before. The bench takes two decks of 424 ns a
-  corner, about a minute each at tt alone, at tt and fast.
+  corner, about a minute each at tt alone, at tt and fast. In the ramp deck the wrapper records
+  clk_bit's first edge while the supply is still rising, 3.1 ns off the clock's grid, so the
+  logic's replay runs clk_bit half a cycle late. In power-down only the clock stop's input and the
+  clk_samp flip-flops move, and the replayed share, 0.785 uA at tt, equals that of the chain's idle
+  window.
 - **The cdac2 deck read wrong at slow on its first conversion.** From the operating point the vcm
   switches' boosters are uncharged, so the bottom plates were not at vcm while sampling. The deck, like
   the converter's wake-up slot, lets every driver decide and reset once before it measures.
