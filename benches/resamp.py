@@ -122,12 +122,16 @@ def deck(header_file, netlist_file, sequence, vdd):
              "xctn topn 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38\n",
              "* CONTROLS\n",
              edges("smp2", smp2), edges("amp", amp), edges("rst2", rst2),
+             "* Every cdac2 driver is set once before the first rst2, so that its vcm gate is boosted:\n"
+             "* from the operating point the boosters are uncharged, and at slow the bottom plates\n"
+             "* floated and the gain read 40 % high.\n",
+             edges("ptr2", [(1e-9, 9e-9)]), edges("clk2", [(3e-9, 6e-9)]), edges("dp2", [(3.5e-9, 5e-9)]),
              "ven en 0 {vdd}\n",
              "* DEVICE AND ITS LOADS\n",
              "xdut topp topn resp resn amp en vcm vdd 0 resamp\n",
-             "xcdac2 resp resn t2p t2n 0 smp2 0 0 0 0 0 0 0 dp2 dn2 q6 q5 q4 q3 q2 q1 q0 rst2 0 0 "
-             "vrefp vcm vrefn vdd 0 cdac2\n",
-             "xcmp2 t2p t2n 0 0 dp2 dn2 vdd 0 cmp2\n",
+             "xcdac2 resp resn t2p t2n clk2 smp2 ptr2 ptr2 ptr2 ptr2 ptr2 ptr2 ptr2 dp2 0 q6 q5 q4 q3 q2 q1 q0 "
+             "rst2 0 0 vrefp vcm vrefn vdd 0 cdac2\n",
+             "xcmp2 t2p t2n 0 0 cmp_p cmp_n vdd 0 cmp2\n",
              "* cdac2 top plates start away from vdd\n",
              ".ic v(t2p)=1.1 v(t2n)=1.1\n",
              ".save v(topp) v(topn) v(t2p) v(t2n) v(resp) v(resn) v(amp) v(xdut.go)\n",

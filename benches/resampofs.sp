@@ -35,13 +35,20 @@ vsmp2_src smp2_src 0 pwl(0 0 26n 0 26.1n {vdd} 69.75n {vdd} 69.85n 0)
 xbsmp2 smp2_src 0 0 vs vs smp2 sky130_fd_sc_hd__buf_2
 vamp_src amp_src 0 pwl(0 0 57.25n 0 57.35n {vdd} 76n {vdd} 76.1n 0)
 xbamp amp_src 0 0 vs vs amp sky130_fd_sc_hd__buf_2
+* every cdac2 driver set once before rst2 rises, so that its vcm gate is boosted
+vptr2_src ptr2_src 0 pwl(0 0 1n 0 1.1n {vdd} 9n {vdd} 9.1n 0)
+xbptr2 ptr2_src 0 0 vs vs ptr2 sky130_fd_sc_hd__buf_2
+vclk2_src clk2_src 0 pwl(0 0 3n 0 3.1n {vdd} 6n {vdd} 6.1n 0)
+xbclk2 clk2_src 0 0 vs vs clk2 sky130_fd_sc_hd__buf_2
+vdp2_src dp2_src 0 pwl(0 0 3.5n 0 3.6n {vdd} 5n {vdd} 5.1n 0)
+xbdp2 dp2_src 0 0 vs vs dp2 sky130_fd_sc_hd__buf_2
 ven en 0 {vdd}
 
 * DEVICE AND ITS LOADS
 xdut topp topn resp resn amp en vcm vdd 0 resamp
-xcdac2 resp resn t2p t2n 0 smp2 0 0 0 0 0 0 0 dp2 dn2 q6 q5 q4 q3 q2 q1 q0 rst2 0 0
+xcdac2 resp resn t2p t2n clk2 smp2 ptr2 ptr2 ptr2 ptr2 ptr2 ptr2 ptr2 dp2 0 q6 q5 q4 q3 q2 q1 q0 rst2 0 0
 + vrefp vcm vrefn vdd 0 cdac2
-xcmp2 t2p t2n 0 0 dp2 dn2 vdd 0 cmp2
+xcmp2 t2p t2n 0 0 cmp_p cmp_n vdd 0 cmp2
 .ic v(t2p)=1.1 v(t2n)=1.1
 
 .save v(topp) v(topn) v(t2p) v(t2n) v(amp) v(xdut.go) v(vdd)

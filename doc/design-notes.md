@@ -236,6 +236,18 @@ figure comes from; "extracted" means the drawn amplifier and cmp2 in place.
   logic's replay runs clk_bit half a cycle late. In power-down only the clock stop's input and the
   clk_samp flip-flops move, and the replayed share, 0.785 uA at tt, equals that of the chain's idle
   window.
+- **The resamp bench read 44.5 % of gain deviation at slow once the driver cell changed.** Its
+  cdac2 never took a decision, so the vcm gates kept whatever the operating point gave them, 1.2 to
+  1.4 V at slow, and the bottom plates floated with the top plates. The extra devices of the
+  default (above, Stage-1 CDAC) moved that operating point, and the gain at slow went from 9.14 to
+  12.61 with a nonlinearity of 6.39 % (clean-clone `.ci/run` of commit d84139b). The bench and
+  resampofs now set every cdac2 driver once before the first rst2, as the cdac2 deck and the
+  model's amplifier deck already did, so that each vcm gate is boosted as in the converter. With it
+  (`signoff sim signoff/bampipe.toml resamp` and `resampofs`, development runs on d84139b) the gain
+  deviation reads -0.001 / +4.774 / -1.501 % and the nonlinearity 0.435 / 0.647 / 0.162 % at tt /
+  slow / fast, against -0.002 / +4.736 / -1.501 % and 0.435 / 0.632 / 0.162 % before the driver
+  change, and the amplifier's offset -3.81 to +4.74 mV (mean and 3 sigma of 30 samples at tt)
+  against -3.43 to +4.29 mV.
 - **The cdac2 deck read wrong at slow on its first conversion.** From the operating point the vcm
   switches' boosters are uncharged, so the bottom plates were not at vcm while sampling. The deck, like
   the converter's wake-up slot, lets every driver decide and reset once before it measures.
