@@ -12,7 +12,6 @@ WINDOW_NS = (period_start(1), period_start(3))
 DECK_END_NS = WINDOW_NS[1] + SAMPLE_AFTER_C0_NS + 1.0
 
 
-
 def dither_latches_set(vdd):
     """Both latches of each dither driver set: vrefp and vrefn both switched onto one bottom plate."""
     return " ".join(f"v(xcore.xcdac2.{driver}.{node})={level:g}"
