@@ -11,6 +11,8 @@ residue amplifier integrates until a common-mode detector trips, so its gain is 
 gm/Id and the detector's threshold rather than by current or load. A 6-bit stage-2 CDAC makes seven
 decisions, so one stage-2 code is half an output LSB. At wake-up the logic measures the interstage gain
 as a weight W in stage-2 codes and combines the stages as D = 32*D1 + 16 + round((D2 - 63.5)*32/W).
+A bit whose comparator is still regenerating when clk_bit falls takes D in its driver latch once the
+pointer moves on, so the array always holds what the logic reads back.
 
 ```
 inp -200R-+- bootsw -- topp --+-- cdac1 (5 b, Vcm-based, driver latches) <----+
@@ -27,27 +29,24 @@ bampipe_ctrl (SystemVerilog): pointers, enables, amp, smp2, dither, wake-up weig
 The residue amplifier (resamp, with its detector and bias) and the stage-2 comparator (cmp2) are drawn
 in Magic and simulated as their extracted netlists wherever they appear; every other block is its
 schematic with estimated wire loads. The control logic is routed by the kit's stock ORFS. Every figure
-below comes from one `.ci/run` on a clean clone of commit eb19dc5 pinned to six cores (`signoff run`
-of the three configurations), unless marked otherwise. The model's rows come from `signoff sim
-signoff/bampipe.toml model --corner X` at each corner on the model of commit 329437b (Verilator build,
-mended testbench reset, DNL read to 1/512 LSB, cdac2's bits from their own runs; design notes,
-Model), on the cells and logic of eb19dc5, which this tree keeps. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and
-fast (ff, 1.98 V, 105 C).
+below comes from one `.ci/run` on a clean clone of commit 0119adf on 8 cores (`signoff run` of the
+three configurations), the model's rows included. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V,
+-40 C) and fast (ff, 1.98 V, 105 C).
 
 | row | limit | tt | slow | fast | netlists | bench |
 |---|---|---|---|---|---|---|
 | wake-up, conversions to the first valid code | <= 16 | 13 | 13 | 13 | drawn cells extracted | chain |
-| frame, 8-point ramp from the end-point line | <= 2 LSB | 0.71 | 0.86 | 1.43 | drawn cells extracted | chain |
-| function, ramp span against ideal | 80 to 120 % | 94.35 | 93.75 | 95.15 | drawn cells extracted | chain |
+| frame, 8-point ramp at -0.8 + 1.6k/7 V, distance from the end-point line | <= 2 LSB | 1.00 | 1.71 | 1.43 | drawn cells extracted | chain |
+| function, ramp span against ideal | 80 to 120 % | 94.34 | 93.46 | 95.12 | drawn cells extracted | chain |
 | function at typical, SNDR of a -1 dBFS 4.6875 MHz sine, 32 samples, noise-free | >= 55 dB | 58.14 | | | drawn cells extracted | sine |
-| residue gain, deviation from typical | +-25 % | -0.00 | +4.74 | -1.49 | extracted amplifier | resamp |
-| residue nonlinearity, % of stage-2 full scale | <= 1 % | 0.43 | 0.63 | 0.16 | extracted amplifier | resamp |
+| residue gain, deviation from typical | +-25 % | -0.00 | +4.77 | -1.50 | extracted amplifier | resamp |
+| residue nonlinearity, % of stage-2 full scale | <= 1 % | 0.43 | 0.65 | 0.16 | extracted amplifier | resamp |
 | stage-1 comparator offset, mean +-3 sigma of 30 samples | +-8 mV | -6.90 to 7.66 | | | schematic | cmpofs |
-| SNDR on the model, -1 dBFS near Nyquist, 4096 samples, noise an estimate | >= 55 dB | 55.93 | 55.75 | 55.92 | model from block decks | model |
-| SNDR on the model at typical (stretch) | >= 58 dB | 55.93 | | | model from block decks | model |
-| DNL on the model after wake-up, 20 mismatch draws a corner, to 1/512 LSB (open) | +-0.8 LSB | 0.40 to 0.83 | -0.50 to 0.63 | 0.31 to 0.68 | model from block decks | model |
-| power at 10 MS/s, transistors and routed logic | <= 1000 uW | 735 | (572) | (971) | drawn cells extracted, routed logic | chain |
-| power-down current, clocks running, transistors and routed logic | <= 5 uA | 1.29 | (1.30) | 20.5 (stretch <= 40) | drawn cells extracted, routed logic | chain |
+| SNDR on the model, -1 dBFS near Nyquist, 4096 samples, noise an estimate | >= 55 dB | 55.92 | 55.73 | 55.92 | model from block decks | model |
+| SNDR on the model at typical (stretch) | >= 58 dB | 55.92 | | | model from block decks | model |
+| DNL on the model after wake-up, 20 mismatch draws a corner, to 1/512 LSB (open) | +-0.8 LSB | 0.41 to 0.82 | -0.51 to 0.94 | 0.30 to 0.55 | model from block decks | model |
+| power at 10 MS/s, transistors and routed logic | <= 1000 uW | 774 | (582) | (991) | drawn cells extracted, routed logic | chain |
+| power-down current after conversions, clocks running, transistors and routed logic | <= 5 uA | 1.29 | (1.29) | 22.1 (stretch <= 40) | drawn cells extracted, routed logic | chain |
 | model against the transistor ramp, largest difference | <= 1 LSB | 1 | 1 | 1 | model, drawn cells extracted | chain |
 | control bench, failed checks | 0 | 0 | | | RTL around the model | ctrl |
 | unknown outputs after reset | 0 | 0 | | | RTL | ctrl |
@@ -56,11 +55,12 @@ fast (ff, 1.98 V, 105 C).
 | routed logic, routing DRC, antenna and unrouted nets | 0 | 0 | | | routed logic | flow |
 
 Figures in parentheses are printed but not judged at that corner. The chain's power splits into
-321 uW of transistors and 414 uW of routed logic at tt, and its power-down current into 0.51 and
-0.78 uA. The chain's slow run
-delays every logic output by 2.7 ns plus a kit buffer, the logic's clock-to-output budget. The wake-up
-weight W read 66.75 stage-2 codes at tt, 62.5 at slow and 69.5 at fast, with calerr low, and no logic
-bit was unknown in either power-down window at any corner.
+332 uW of transistors and 442 uW of routed logic at tt, and its power-down current into 0.51 and
+0.78 uA. Its DC input sits on a stage-2 threshold at tt, so the codes of the power window alternate
+and the routed logic reads 25 uW more than with a steady code. The chain's slow run delays every
+logic output by 2.7 ns plus a kit buffer, the logic's clock-to-output budget. The wake-up weight W
+read 66.75 stage-2 codes at tt, 62.5 at slow and 69.25 at fast, with calerr low, and no logic bit
+was unknown in either power-down window at any corner.
 
 Rows of the project's own, from the block budgets and the design reviews:
 
@@ -71,15 +71,19 @@ Rows of the project's own, from the block budgets and the design reviews:
 | sampler gate stress margin (open) | >= 0 V | -0.108 | -0.111 | -0.109 | schematic | bootsw |
 | stage-1 alpha = Ctot1/(Ctot1+Cp1), real cmp1 and amplifier loads | >= 0.9 | 0.939 | 0.945 | 0.929 | schematic, extracted amplifier | cdac1 |
 | vcm switch resistance | <= 1000 ohm | 178 | 218 | 187 | schematic | cdac1 |
-| 16-unit / 8-unit / last step error 2.5 ns after the decision | <= 4 / 4 / 0.25 LSB | 0.15 / 0.16 / 0.046 | 1.12 / 1.36 / 0.100 | 0.72 / 0.18 / 0.094 | schematic | cdac1 |
+| 16-unit / 8-unit / last step error 2.5 ns after the decision | <= 4 / 4 / 0.25 LSB | 0.16 / 0.20 / 0.044 | 1.31 / 1.50 / 0.097 | 0.72 / 0.19 / 0.088 | schematic | cdac1 |
 | cmp1 decision time, 1 mV | <= 2 ns | 0.84 | 1.26 | 0.65 | schematic | cmp1 |
 | cmp2 decision time, 1 mV, worse of 1.1 and 1.6 V common mode | <= 2 ns | 1.38 | 1.89 | 1.13 | extracted | cmp2 |
 | amplify time | <= 10 ns | 6.50 | 8.01 | 5.95 | extracted | resamp |
 | dither state 3 in stage-2 codes | 0.7 to 0.8 | 0.755 | 0.766 | 0.751 | schematic, extracted cmp2 | cdac2 |
-| residue amplifier offset, mean +-3 sigma of 30 samples | +-5 mV | -3.34 to 4.21 | | | extracted | resampofs |
+| residue amplifier offset, mean +-3 sigma of 30 samples | +-5 mV | -3.81 to 4.74 | | | extracted | resampofs |
 | cmp2 offset at the stage-1 input, mean +-3 sigma of 30 samples (open) | +-1 mV | -1.11 to 1.28 | | | extracted | cmp2ofs |
-| stage-2 range margin at 25 % more gain | >= 0 mV | 1.81 | 4.43 | 0.29 | drawn cells extracted | chain |
-| wake-up weight error under reading noise, 20 draws a corner (open) | +-0.25 codes | -0.43 to 0.42 | -0.23 to 0.41 | -0.34 to 0.31 | model from block decks | model |
+| stage-2 range margin at 25 % more gain | >= 0 mV | 1.81 | 4.43 | 0.42 | drawn cells extracted | chain |
+| codes of 13 inputs 0.05 mV apart across the stage-1 MSB threshold, largest distance from their median | <= 2 LSB | 1 | 1 | 1 | drawn cells extracted | chain |
+| cdac1 bit given no decision, bottom plates against the references its read-back names | <= 0.05 V | 0.000001 | 0.000002 | 0.000002 | schematic | cdac1 |
+| cdac2 bit given no decision, the same | <= 0.05 V | 0.000005 | 0.000035 | 0.000008 | schematic, extracted cmp2 | cdac2 |
+| power-down current before the first release, after a supply ramp or with the dither latches set | <= 5 uA | 1.75 | | 25.0 (stretch <= 40) | drawn cells extracted, routed logic | powerup |
+| wake-up weight error under reading noise, 20 draws a corner (open) | +-0.25 codes | -0.34 to 0.36 | -0.29 to 0.18 | -0.40 to 0.54 | model from block decks | model |
 | DNL of the model's two ramp passes, largest difference, 20 draws a corner | <= 0.03 LSB | 0.004 to 0.008 | 0.004 to 0.008 | 0.004 to 0.008 | model from block decks | model |
 | routed logic power in conversion, committed trace | <= 500 uW | 415 | | | routed logic | logic |
 | routed logic in power-down, clocks running, committed trace | <= 1 uA | 0.785 | | | routed logic | logic |
@@ -91,7 +95,7 @@ Magic and an LVS match; the planted layout fault in cmp2 is caught by LVS.
 
 | block | figure | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| cdac1 | power at 10 MS/s, vdd and references | 35.4 uW | 32.9 uW | 52.8 uW | cdac1 |
+| cdac1 | power at 10 MS/s, vdd and references | 39.9 uW | 36.8 uW | 58.9 uW | cdac1 |
 | cmp1, cmp2 | power at 10 MS/s | 24.0, 75.0 uW | 18.1, 60.0 uW | 33.2, 98.6 uW | cmp1, cmp2 |
 | resamp | amplifier output against its cdac2 top plate at the trip | 0.19 V | 0.44 V | 0.07 V | resamp |
 | cdac2 | stage-2 code q | 7.09 mV | 7.31 mV | 6.78 mV | cdac2 |
@@ -151,7 +155,7 @@ PDK_ROOT and the sign-off command `signoff`. Only a run whose last line is SIGNO
 the pending list.
 
 ```
-make chain    # the whole converter at typical: wake-up, ramp, power-down, codes and figures
+make chain    # the whole converter at typical: wake-up, ramp, threshold sweep, power-down, codes and figures
 make flow     # the control logic routed into build/flow, which the flow and logic benches read
 make test     # builds everything, routes the logic, runs the measurement tests, then signoff run on each configuration
 ```
@@ -159,15 +163,11 @@ make test     # builds everything, routes the logic, runs the measurement tests,
 `make` alone lints and synthesises the control logic, builds its d_cosim model and the real-number
 model's Verilator executable (`make model`), and writes the GDS of the drawn cells from their Magic
 scripts. `make sine` runs the coherent sine at typical. CI runs `.ci/run`,
-which calls `make test` and prints its wall and CPU time. On a clean clone of commit 8fe499f pinned to
-six cores it took 6545 s (109 minutes) of wall time and 459 CPU-minutes, over the 200 CPU-minutes
-aimed at (pending row ci_cpu). Its only failure beyond the pending list was the wakeup row at slow
-(19 conversions), from the dither in normal conversions that this tree has taken back out (design
-notes, Model); its four faults were caught and the two drawn cells signed off. The tree as it
-stands has not been through a whole CI run: its logic, cells and chain are those of commit eb19dc5,
-whose clean-clone run met every row outside the pending list but dnl, and its model was run at each
-corner alone (figures above). Check out under a path in lowercase: ngspice lowercases the path of the
-logic's d_cosim model, and the chain stops when it has capitals.
+which calls `make test` and prints its wall and CPU time. On a clean clone of commit 0119adf on 8
+cores it took 2492 s (42 minutes) of wall time and 241 CPU-minutes, over the 200 CPU-minutes aimed
+at (pending row ci_cpu). Every failure was on the pending list (SIGNOFF OPEN for the converter), its
+four faults were caught and the two drawn cells signed off. Check out under a path in lowercase:
+ngspice lowercases the path of the logic's d_cosim model, and the chain stops when it has capitals.
 
 Runs outside CI, whose results are recorded in the design notes:
 

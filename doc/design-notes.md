@@ -968,16 +968,18 @@ evaluation an iteration, set by the clock and logic edges, not by the step or tr
 
 ### The run of this round
 
-`.ci/run` on a clean clone of commit 8fe499f (the dither in normal conversions, since taken back),
-pinned to six cores with CI=true and a read-only copy of shared/ beside it, took 6545 s of wall
-time and 27,156 s user plus 390 s system CPU, 459 CPU-minutes. bampipe.toml failed on the wakeup
-row at slow alone (19 conversions, the dither's wrong DC code, notes under Model), its other misses
-all on the pending list; its four faults were caught (774 s); cmp2.toml and resamp.toml signed off.
-By the run folders' file times (one run a core): chain 7927 CPU-s (2642 a corner), model 6139 (97 a
-run, its ramp at 512 samples an LSB), resamp 2649, sine 2452 a half, cmp2ofs 2318, resampofs 1478,
-cdac2 544, cmpofs 491, the other block decks 506. Against the run of commit eb19dc5 the model cost
-42 CPU-seconds a run more (a ramp 128 times longer, six runs in parallel on six cores), and the sine's
-two halves about 1400 more than its one deck.
+`.ci/run` on a clean clone of commit 0119adf on this machine's 8 cores, with CI=true and a
+read-only copy of shared/ beside it, took 2492 s of wall time and 14,199 s user plus 287 s system
+CPU, 241 CPU-minutes. bampipe.toml read SIGNOFF OPEN, every failure on the pending list; its four
+faults were caught (329 s); cmp2.toml and resamp.toml signed off. By the run folders' file times (one
+run a core): chain 5432 CPU-s (1811 a corner, the model's decks included), model 2416 (38 a run),
+sine 1167 a half, resamp 1171, cmp2ofs 893, resampofs 677, cmpofs 329, cdac2 294, powerup 229 (two
+decks at tt and fast), the other block decks 255. This round added the chain's threshold sweep, 13
+periods on a deck of 4124 ns (now 5424 ns), the powerup bench and 45 ns on the cdac2 deck's 381 ns.
+The run of commit 8fe499f took 459 CPU-minutes on six cores of another machine of this kind, where
+each simulation ran about twice as slowly (the chain at about 0.6 CPU-seconds a ns against 0.33
+here), so the two totals do not compare. No 2-core run was made; at 241 CPU-minutes it would need
+about two hours, at CI's limit.
 
 ### Where the rest goes: netlist expansion and the floor
 
